@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# post.py   figures from the benches' written results
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from gavlna.noise import noise_figure_db
+from gavlna.sparams import at, band, db, input_resistance, load_sparams, mu, worst_s11_db
+from gavlna.spectrum import WaveformError, load_waveform, tone_gain, two_tone_iip3
+
+# Two-tone test, as in benches/twotone.sp and benches/mgtr.sp
+TONE_LOW_HZ     = 900e6
+TONE_HIGH_HZ    = 920e6
+TONE_DBM        = -25.0
+FFT_START_S     = 100e-9
+FFT_STOP_S      = 300e-9
+
+# Single tone after start-up, as in benches/transient.sp
+TONE_HZ         = 915e6
+TONE_SINGLE_DBM = -30.0
+GAIN_START_S    = 1400e-9
+GAIN_PERIODS    = 100
+
+# Bands
+BAND_LOW_HZ     = 902e6
+BAND_HIGH_HZ    = 928e6
+RIN_LOW_HZ      = 0.9e9
+RIN_HIGH_HZ     = 2.0e9
+
+
+def say(name, value):
+    print(f"{name} = {value:.4f}")
+
+
+# ============================================================================
+# Benches
+# ============================================================================
+def iip3_of(path):
+    time, value = load_waveform(path)
+    return two_tone_iip3(time, value, TONE_LOW_HZ, TONE_HIGH_HZ, TONE_DBM, FFT_START_S, FFT_STOP_S)
+
+
+def twotone(folder):
+    result = iip3_of(os.path.join(folder, "twotone.dat"))
+    for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "pout_dbm", "im3_low_dbm",
+                 "im3_high_dbm", "gain_db"):
+        say(name, result[name])
+
+
+def mgtr(folder):
+    default = iip3_of(os.path.join(folder, "mgtr_default.dat"))
+    grounded = iip3_of(os.path.join(folder, "mgtr_code0.dat"))
+    say("iip3_default_dbm", default["iip3_dbm"])
+    say("iip3_code0_dbm", grounded["iip3_dbm"])
+    say("gain_code0_db", grounded["gain_db"])
+    say("iip3_delta_db", default["iip3_dbm"] - grounded["iip3_dbm"])
+
+
+def transient(folder):
+    time, value = load_waveform(os.path.join(folder, "transient.dat"))
+    stop = GAIN_START_S + GAIN_PERIODS / TONE_HZ
+    say("gain_db", tone_gain(time, value, TONE_HZ, TONE_SINGLE_DBM, GAIN_START_S, stop))
+
+
+def ac(folder):
+    frequency, matrix = load_sparams(os.path.join(folder, "ac.dat"))
+    say("gain_db", at(frequency, db(matrix[:, 1, 0]), TONE_HZ))
+    say("s11_db", worst_s11_db(frequency, matrix, BAND_LOW_HZ, BAND_HIGH_HZ))
+    say("s12_db", at(frequency, db(matrix[:, 0, 1]), TONE_HZ))
+    say("s22_db", at(frequency, db(matrix[:, 1, 1]), TONE_HZ))
+
+
+def stability(folder):
+    frequency, matrix = load_sparams(os.path.join(folder, "stability.dat"))
+    factor = mu(matrix)
+    worst = int(np.argmin(factor))
+    say("mu_min", factor[worst])
+    say("mu_min_ghz", frequency[worst] / 1e9)
+    say("rin_min_ohm", float(np.min(band(frequency, input_resistance(matrix), RIN_LOW_HZ,
+                                         RIN_HIGH_HZ))))
+
+
+def noise(folder):
+    path = os.path.join(folder, "noise.dat")
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such noise file")
+    if header != ["frequency", "inoise_spectrum", "onoise_spectrum"] or len(rows) != 1:
+        raise WaveformError(f"{path}: expected one point of inoise_spectrum and onoise_spectrum")
+    try:
+        frequency, inoise, onoise = (float(field) for field in rows[0])
+    except ValueError:
+        raise WaveformError(f"{path}: unreadable row {' '.join(rows[0])!r}")
+    if abs(frequency - TONE_HZ) > 1:
+        raise WaveformError(f"{path}: noise taken at {frequency:g} Hz, not {TONE_HZ:g} Hz")
+    say("nf_db", noise_figure_db(inoise))
+    say("onoise_nv", onoise * 1e9)
+
+
+BENCHES = {"twotone": twotone, "mgtr": mgtr, "transient": transient, "ac": ac,
+           "stability": stability, "noise": noise}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gavlna.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise WaveformError("no run folder: give --folder or set SIGNOFF_DIR")
+        BENCHES[arguments.bench](folder)
+    except (WaveformError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

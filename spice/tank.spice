@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------------
+* tank.spice   tapped parallel LC load of the cascode
+* ----------------------------------------------------------------------------
+* Tuned to 915 MHz with 0.15 pF of cascode drain and wiring capacitance on out.
+* The tap presents 370 ohm at out rather than 400 ohm, so the two-tone drain
+* peak at -25 dBm per tone stays under 0.5 V at the low-capacitance corner.
+
+.subckt tank out rfout vdd vss
+
+* drain coil
+xld    vdd    out    coil                          l=15n    q=10        $ Rp 870 ohm, smaller L keeps the drain swing down
+
+* capacitive tap
+xc1a   out    tap    sky130_fd_pr__cap_mim_m3_1    w=26.65  l=26.65     $ C1 2.87 pF in two plates, sets 915 MHz with C2
+xc1b   out    tap    sky130_fd_pr__cap_mim_m3_1    w=26.65  l=26.65     $ second C1 plate
+xc2a   tap    vss    sky130_fd_pr__cap_mim_m3_1    w=25.4   l=25.4      $ C2 2.61 pF in two plates, sets RT with C1
+xc2b   tap    vss    sky130_fd_pr__cap_mim_m3_1    w=25.4   l=25.4      $ second C2 plate
+
+* output DC block
+xcb1   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ 9.1 pF in five full plates, tuned out by C1 and C2
+xcb2   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
+xcb3   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
+xcb4   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
+xcb5   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
+
+* DC bleeds
+xrb1   tap    vss    vss  sky130_fd_pr__res_high_po  w=0.35 l=20        $ 21 kohm, the tap has no other DC path
+xrb2   rfout  vss    vss  sky130_fd_pr__res_high_po  w=0.35 l=20        $ 21 kohm, holds rfout at vss when the board couples AC
+.ends tank
