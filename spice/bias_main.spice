@@ -5,7 +5,7 @@
 .subckt bias_main iref vbmt vss
 
 * replica MR
-xmr  iref iref vss vss sky130_fd_pr__nfet_01v8    w=3.33 l=0.15 nf=1 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ one MT unit, 100 uA sets 3.0 mA in MT
+xmr  iref iref vss vss sky130_fd_pr__nfet_01v8    w=7    l=0.5  nf=1 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ one MT unit, 100 uA sets 3.0 mA in MT
 
 * gate filter
 xrf  iref vbmt vss     sky130_fd_pr__res_high_po  w=0.35 l=19 $ 20 kohm, 2 MHz corner with xcf

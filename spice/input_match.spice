@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* input_match.spice   ESD, input capacitors, gate feeds, degeneration, 2f trap
+* ----------------------------------------------------------------------------
+
+.subckt input_match rfin gst src vbmt vbst vdd vss
+
+* ESD diodes
+* rs_int is passed in um^2 units to restore 20 to 33 ohm of series
+* resistance. The kit default gives about 1e-11 ohm at this area, which makes
+* the DC solution at rfin wrong by about 100 mV in ngspice.
+xdesd_low   vss   rfin   sky130_fd_pr__diode_pw2nd_05v5 area=30 perim=80 rs_int=981   $ 80 um edge for a modest HBM level, 32 fF
+xdesd_high  rfin  vdd    sky130_fd_pr__diode_pd2nw_05v5 area=30 perim=80 rs_int=600   $ same edge as the low diode, 22 fF
+
+* input capacitors
+xcex        rfin  src    sky130_fd_pr__cap_mim_m3_1 w=15    l=15       $ 0.45 pF, with the MT gate capacitance sets input Q near 1
+xcc1        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ 3 x 1.5 pF against 0.33 pF of ST, k near 0.93
+xcc2        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ plate of Cc
+xcc3        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ plate of Cc
+
+* gate feeds
+xrmain      vbmt  rfin   vss  sky130_fd_pr__res_high_po w=0.35 l=18     $ 19 kohm, 0.04 dB of NF, no DC gate current
+xraux       vbst  gst    vss  sky130_fd_pr__res_high_po w=0.35 l=18     $ 19 kohm, 0.04 dB of NF
+
+* degeneration
+* Ls is smaller than the 4.4 nH the match needs because the trap looks
+* capacitive at 915 MHz and raises the net inductance.
+xls         src   vss    coil l=3.07n q=10                               $ 4.4 nH net with the trap, real input near 50 ohm
+
+* 2f trap
+* The series resistor damps the Ls and trap parallel resonance near 1.26 GHz.
+* Below about 6.5 ohm the input resistance turns negative near 1.5 GHz.
+xrtrap      src   trap1  sky130_fd_pr__res_generic_po w=7 l=1.6            $ 6.9 ohm, keeps Re(Zin) positive, 8.3 ohm at 2f
+xltrap      trap1 trap2  coil l=3n q=10                                  $ larger than 2 nH to keep trap loss low at 915 MHz
+xctrap      trap2 vss    sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36    $ 2.52 pF, resonates with 3 nH at 1.83 GHz
+
+.ends input_match
