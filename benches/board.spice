@@ -5,7 +5,7 @@
 
 .param code    = 8
 .param iref_dc = 100u
-.param lg      = 20n
+.param lg      = 22n
 
 * ============================================================================
 * Supply bond wire
@@ -28,7 +28,7 @@ ecode0    code0  0  vdd_board 0  {code - 2*floor(code/2)}
 * ============================================================================
 * Input network and amplifier
 * ============================================================================
-cblock    rfboard  rflg  100p
+cblock    rfboard  rflg  12p
 xlg       rflg     rfin  coil l={lg} q=30
 
 xdut      rfin rfout iref code3 code2 code1 code0 vdd 0  gavlna

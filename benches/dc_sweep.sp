@@ -1,166 +1,142 @@
-dc_sweep  MT and ST Taylor coefficients at the working bias
+* gavlna DC sweeps of MT and ST about their operating points
 * ----------------------------------------------------------------------------
 * dc_sweep.sp   Taylor coefficients of MT and ST at bias
 * ----------------------------------------------------------------------------
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/mgtr_pair.spice
-.include ../spice/bias_main.spice
-.include ../spice/bias_aux.spice
+.include ../spice/coil.spice
 
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
-.temp 27
 
 * ============================================================================
-* Supply, reference and code
+* Amplifier at its operating point, code 8
 * ============================================================================
-vdd    vdd   0    1.8
-iref   vdd   iref 100u
-vaux   vdd   vdda 0
-vc3    code3 0    1.8
-vc2    code2 0    0
-vc1    code1 0    0
-vc0    code0 0    0
+vsup    vdd    0      {vdd}
+iref    vdd    iref   100u
+vcode3  code3  0      {vdd}
+vcode2  code2  0      0
+vcode1  code1  0      0
+vcode0  code0  0      0
 
-* ============================================================================
-* Bias and pair
-* ============================================================================
-xmain  iref vbmt 0                              bias_main
-xaux   vbmt vbst code3 code2 code1 code0 vdda 0 bias_aux
+xmain   iref vbmt 0                                bias_main
+xaux    vbmt vbst code3 code2 code1 code0 vdd 0    bias_aux
+xmatch  rfin gst src vbmt vbst vdd 0               input_match
+xpair   rfin gst src out vdd 0                     mgtr_pair
+vout    vdd  out  0
 
-* Feed resistors stand in for the ones held by input_match.
-rfmt   vbmt rfin 10k
-rfst   vbst gst  20k
-vout   vdd  out  0
-xpair  rfin gst  0 out vdd 0                     mgtr_pair
+* AC probe of the coupling ratio k at the ST gate
+iprobe  0    rfin  dc 0 ac 1
 
 * ============================================================================
 * Devices alone
 * ============================================================================
-* Copies of MT (30 units) and ST (18 units) with gate and drain on sources,
-* set in the control section from the biased operating point.
-vgmt   gmt   0   0.85
-vdmt   dmt   0   0.85
-xmt    dmt   gmt 0 0 sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 m=30
-vgst   gst2  0   0.6
-vdst   dst   0   0.85
-xst    dst   gst2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=18
+* Each device is swept inside its own copy of mgtr_pair, so its drain sits
+* behind MC as in the amplifier. The other gate is held at vss.
+vgmt    gatemt  0  0.85
+vgst    gatest  0  0.6
+xpairmt gatemt 0      0 outmt vdd 0                mgtr_pair
+xpairst 0      gatest 0 outst vdd 0                mgtr_pair
+voutmt  vdd    outmt  0
+voutst  vdd    outst  0
+
+* ============================================================================
+* Source impedance of the passive input network
+* ============================================================================
+* The transistors are left out, so their capacitance is not in this figure.
+* The coil of 4.4 nH alone is the degeneration that the same match would need
+* without the trap.
+xmatchp rfinp gstp srcp 0 0 vdd 0                  input_match
+xlgp    rfinp lgp  coil l=22n q=30
+cblockp lgp   srcbp 12p
+rsrcp   srcbp 0    50
+izp     0     srcp dc 0 ac 1
+xlsn    srcn  0    coil l=4.4n q=10
+izn     0     srcn dc 0 ac 1
 
 .control
 set noaskquit
 
 * ============================================================================
-* Operating point at code 8
+* Operating point
 * ============================================================================
 op
-let mt_id     = 30*@m.xpair.xmt01.msky130_fd_pr__nfet_01v8[id]
-let st_id     = 18*@m.xpair.xst01.msky130_fd_pr__nfet_01v8[id]
-let mc_id     = i(vout)
-let mt_vth    = @m.xpair.xmt01.msky130_fd_pr__nfet_01v8[vth]
-let st_vth    = @m.xpair.xst01.msky130_fd_pr__nfet_01v8[vth]
-let mc_vdsat  = @m.xpair.xmc01.msky130_fd_pr__nfet_01v8[vdsat]
-let mt_vd     = v(xpair.cas)
-let mc_vds    = v(out) - v(xpair.cas)
-let sr_id     = @m.xaux.xsr.msky130_fd_pr__nfet_01v8[id]
-let leg_vds   = v(xaux.leg3)
-let leg_vdsat = @m.xaux.xleg3a.msky130_fd_pr__nfet_01v8[vdsat]
-let bias_i    = 100u + i(vaux)
-let bias_p    = 1.8*bias_i
-set vbmt = "$&v(vbmt)"
-set vbst = "$&v(vbst)"
-set vcas = "$&mt_vd"
-echo "vbmt = $vbmt"
-echo "vbst = $vbst"
-echo "mt_id = $&mt_id"
-echo "st_id = $&st_id"
-echo "mc_id = $&mc_id"
-echo "mt_vth = $&mt_vth"
-echo "st_vth = $&st_vth"
-echo "mt_vd = $vcas"
-echo "mc_vds = $&mc_vds"
-echo "mc_vdsat = $&mc_vdsat"
-echo "sr_id = $&sr_id"
-echo "leg8_vds = $&leg_vds"
-echo "leg8_vdsat = $&leg_vdsat"
-echo "bias_i = $&bias_i"
-echo "bias_p = $&bias_p"
+let mt_vgs = v(rfin) - v(src)
+let st_vgs = v(gst) - v(src)
+let pair_id = i(vout)*1e3
+set vgs_mt = "$&mt_vgs"
+set vgs_st = "$&st_vgs"
+echo "vgs_mt = $vgs_mt"
+echo "vgs_st = $vgs_st"
+echo "pair_id_ma = $&pair_id"
+echo "cas_v = $&v(xpair.cas)"
+alter vgmt dc = $vgs_mt
+alter vgst dc = $vgs_st
+op
+let st_alone_id = i(voutst)*1e6
+let mt_alone_id = i(voutmt)*1e3
+echo "mt_id_ma = $&mt_alone_id"
+echo "st_id_ua = $&st_alone_id"
 
 * ============================================================================
-* Taylor coefficients
+* Five-point derivatives, 10 mV step
 * ============================================================================
-* Five-point central differences with a 10 mV step, fourth point rounded up
-* so the sweep always ends on it.
-alter vdmt dc = $vcas
-alter vdst dc = $vcas
+let lo = $vgs_mt - 0.02
+let hi = $vgs_mt + 0.02
+dc vgmt $&lo $&hi 0.01
+let f = i(voutmt)
+let mt_a1 = (f[0] - 8*f[1] + 8*f[3] - f[4])/(12*0.01)
+let mt_a2 = (-f[0] + 16*f[1] - 30*f[2] + 16*f[3] - f[4])/(12*0.01^2)/2
+let mt_a3 = (-f[0] + 2*f[1] - 2*f[3] + f[4])/(2*0.01^3)/6
+set a1mt = "$&mt_a1"
+set a2mt = "$&mt_a2"
+set a3mt = "$&mt_a3"
 
-let vlo = $vbmt - 0.02
-let vhi = $vbmt + 0.02001
-set vlo = "$&vlo"
-set vhi = "$&vhi"
-dc vgmt $vlo $vhi 0.01
-let id    = -i(vdmt)
-let h     = 0.01
-let mt_a1 = (id[3] - id[1])/(2*h)
-let mt_a2 = (id[3] - 2*id[2] + id[1])/(2*h*h)
-let mt_a3 = (id[4] - 2*id[3] + 2*id[1] - id[0])/(12*h*h*h)
-set mt_a3 = "$&mt_a3"
-echo "mt_a1 = $&mt_a1"
-echo "mt_a2 = $&mt_a2"
-echo "mt_a3 = $mt_a3"
+let lo = $vgs_st - 0.02
+let hi = $vgs_st + 0.02
+dc vgst $&lo $&hi 0.01
+let g = i(voutst)
+let st_a1 = (g[0] - 8*g[1] + 8*g[3] - g[4])/(12*0.01)
+let st_a2 = (-g[0] + 16*g[1] - 30*g[2] + 16*g[3] - g[4])/(12*0.01^2)/2
+let st_a3 = (-g[0] + 2*g[1] - 2*g[3] + g[4])/(2*0.01^3)/6
+set a1st = "$&st_a1"
+set a2st = "$&st_a2"
+set a3st = "$&st_a3"
+echo "mt_a1 = $a1mt"
+echo "mt_a2 = $a2mt"
+echo "mt_a3 = $a3mt"
+echo "st_a1 = $a1st"
+echo "st_a2 = $a2st"
+echo "st_a3 = $a3st"
 
-let vlo = $vbst - 0.02
-let vhi = $vbst + 0.02001
-set vlo = "$&vlo"
-set vhi = "$&vhi"
-dc vgst $vlo $vhi 0.01
-let id    = -i(vdst)
-let h     = 0.01
-let st_a1 = (id[3] - id[1])/(2*h)
-let st_a2 = (id[3] - 2*id[2] + id[1])/(2*h*h)
-let st_a3 = (id[4] - 2*id[3] + 2*id[1] - id[0])/(12*h*h*h)
-echo "st_a1 = $&st_a1"
-echo "st_a2 = $&st_a2"
-echo "st_a3 = $&st_a3"
-
-* Secondary gate sees 0.95 of the input, so its a3 counts with 0.95 cubed.
-let a3_sum = $mt_a3 + 0.857375*st_a3
+* ============================================================================
+* Coupling ratio and source impedance
+* ============================================================================
+ac lin 1 915e6 915e6
+let k = mag((v(gst) - v(src))/(v(rfin) - v(src)))
+set kst = "$&k"
+echo "k = $kst"
+let a3_sum = $a3mt + $kst^3*$a3st
 echo "a3_sum = $&a3_sum"
+let a2_sum = $a2mt + $kst^2*$a2st
+set a2sum = "$&a2_sum"
 
-* ============================================================================
-* Code sweep
-* ============================================================================
-foreach b3 0 1
-  foreach b2 0 1
-    foreach b1 0 1
-      foreach b0 0 1
-        let code = 8*$b3 + 4*$b2 + 2*$b1 + $b0
-        set code = "$&code"
-        alter vc3 dc = $b3*1.8
-        alter vc2 dc = $b2*1.8
-        alter vc1 dc = $b1*1.8
-        alter vc0 dc = $b0*1.8
-        op
-        let st_id = 18*@m.xpair.xst01.msky130_fd_pr__nfet_01v8[id]
-        let bias_i = 100u + i(vaux)
-        let leg_vds = v(xaux.leg3)
-        set vbst = "$&v(vbst)"
-        echo "st_id_c$code = $&st_id"
-        echo "vbst_c$code = $vbst"
-        echo "bias_i_c$code = $&bias_i"
-        echo "leg8_vds_c$code = $&leg_vds"
-        let vlo = $vbst - 0.02
-        let vhi = $vbst + 0.02001
-        set vlo = "$&vlo"
-        set vhi = "$&vhi"
-        dc vgst $vlo $vhi 0.01
-        let id = -i(vdst)
-        let h  = 0.01
-        let st_a3 = (id[4] - 2*id[3] + 2*id[1] - id[0])/(12*h*h*h)
-        echo "st_a3_c$code = $&st_a3"
-      end
-    end
-  end
-end
+ac lin 1 1.83e9 1.83e9
+let z2f = mag(v(srcp))
+let z2f_ls = mag(v(srcn))
+set z2f_trap = "$&z2f"
+set z2f_none = "$&z2f_ls"
+ac lin 1 20e6 20e6
+let zdf = mag(v(srcp))
+let zdf_ls = mag(v(srcn))
+echo "zsrc_2f_ohm = $z2f_trap"
+echo "zsrc_2f_no_trap_ohm = $z2f_none"
+echo "zsrc_df_ohm = $&zdf"
+echo "zsrc_df_no_trap_ohm = $&zdf_ls"
+
+* residual (2/3) a2^2 |Z| against a quarter of a3 of MT
+let budget = abs($a3mt)/4
+let residual_2f = (2/3)*$a2sum^2*$z2f_trap
+let residual_2f_none = (2/3)*$a2sum^2*$z2f_none
+echo "residual_2f = $&residual_2f"
+echo "residual_2f_no_trap = $&residual_2f_none"
+echo "residual_budget = $&budget"
 .endc
-
 .end

@@ -21,7 +21,7 @@ FFT_STOP_S      = 300e-9
 # Single tone after start-up, as in benches/transient.sp
 TONE_HZ         = 915e6
 TONE_SINGLE_DBM = -30.0
-GAIN_START_S    = 1400e-9
+GAIN_START_S    = 2100e-9
 GAIN_PERIODS    = 100
 
 # Bands

@@ -8,7 +8,7 @@
 xmr  iref iref vss vss sky130_fd_pr__nfet_01v8    w=7    l=0.5  nf=1 ad=2.03   as=2.03   pd=14.58 ps=14.58 $ one MT unit, 100 uA sets 3.0 mA in MT
 
 * gate filter
-xrf  iref vbmt vss     sky130_fd_pr__res_high_po  w=0.35 l=19 $ 20 kohm, 2 MHz corner with xcf
+xrf  iref vbmt vss     sky130_fd_pr__res_high_po  w=0.35 l=4.75 $ 5 kohm, 8 MHz corner with xcf, 200 ns start-up with the board DC block
 xcf  vbmt vss          sky130_fd_pr__cap_mim_m3_1 w=45   l=45 $ 4 pF, 43 ohm at 915 MHz against the 10 kohm feed
 
 .ends bias_main
