@@ -7,7 +7,7 @@ CONFIG  := signoff/gavlna.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := ac noise stability transient twotone mgtr
 
-.PHONY: all sim sweeps test check clean
+.PHONY: all sim sweeps plots test check clean
 
 all: sim
 
@@ -31,6 +31,10 @@ sweeps:
 	        { cat build/sweeps.$$corner.log; exit 1; }; \
 	    grep -E '^dc_sweep' build/sweeps.$$corner.log; \
 	done
+
+# Datasheet plots from the last signoff run
+plots:
+	$(PYTHON) tools/plots.py
 
 # ============================================================================
 # Checks

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plots.py   datasheet plots from a signoff run's results
+# ----------------------------------------------------------------------------
+# Writes doc/sparams.png and doc/twotone.png from the run folders that
+# `signoff run signoff/gavlna.toml` leaves in build/signoff/gavlna/spec.
+import math
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from gavlna.sparams import db, load_sparams
+from gavlna.spectrum import load_waveform
+
+RUN = "build/signoff/gavlna/spec"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
+
+def sparams(path):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        frequency, matrix = load_sparams(os.path.join(RUN, "ac", corner, "ac.dat"))
+        line, = axis.plot(frequency / 1e6, db(matrix[:, 1, 0]), label=f"S21 {corner}")
+        axis.plot(frequency / 1e6, db(matrix[:, 0, 0]), "--", color=line.get_color())
+    axis.axvspan(902, 928, color="0.9")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("S21 solid, S11 dashed (dB)")
+    axis.set_title("gavlna S-parameters, schematic, code 8")
+    axis.grid(True, alpha=0.4)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def twotone(path):
+    time, value = load_waveform(os.path.join(RUN, "twotone", "tt", "twotone.dat"))
+    keep = (time >= 100e-9) & (time < 300e-9 - 1e-13)
+    segment = value[keep]
+    spectrum = 2 * np.abs(np.fft.rfft(segment)) / len(segment)
+    frequency = np.fft.rfftfreq(len(segment), time[1] - time[0])
+    power = 10 * np.log10(np.maximum(spectrum, 1e-12) ** 2 / 100 / 1e-3)
+    inside = (frequency > 840e6) & (frequency < 980e6)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.stem(frequency[inside] / 1e6, power[inside], bottom=-140, basefmt=" ")
+    axis.set_ylim(-140, 0)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power into 50 ohm (dBm)")
+    axis.set_title("gavlna two-tone output at tt, -25 dBm per tone, schematic")
+    axis.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    sparams("doc/sparams.png")
+    twotone("doc/twotone.png")
