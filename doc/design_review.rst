@@ -85,7 +85,9 @@ A run named "pending" does not exist yet and stands in ``signoff/pending``.
      - A lossless trap and Ls resonate in parallel near 1.23 GHz, and feedback
        through Ct makes the input resistance near -39 ohm at 1.37 GHz.
      - major
-     - About 6 ohm in series with the trap.
+     - 13.9 ohm in series with the trap. About 6 ohm keeps the input
+       resistance positive at tt, but mu stayed below 1 near 1.6 GHz at
+       ff_cold up to 11 ohm.
      - Project row ``input_resistance`` (lowest input resistance from 0.9 to
        2 GHz) at every corner
    * - C2

@@ -18,7 +18,7 @@ xcc2        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ plate o
 xcc3        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ plate of Cc
 
 * gate feeds
-xrmain      vbmt  rfin   vss  sky130_fd_pr__res_high_po w=0.35 l=9.5    $ 10 kohm, 0.1 dB of NF, 120 ns start-up with the 12 pF board DC block
+xrmain      vbmt  rfin   vss  sky130_fd_pr__res_high_po w=0.35 l=9.5    $ 10 kohm, 120 ns start-up with the 12 pF board DC block
 xraux       vbst  gst    vss  sky130_fd_pr__res_high_po w=0.35 l=18     $ 19 kohm, 0.04 dB of NF
 
 * degeneration
@@ -27,8 +27,8 @@ xraux       vbst  gst    vss  sky130_fd_pr__res_high_po w=0.35 l=18     $ 19 koh
 xls         src   vss    coil l=3.07n q=10                               $ 4.4 nH net with the trap, real input near 50 ohm
 
 * 2f trap
-* The series resistor damps the Ls and trap parallel resonance near 1.26 GHz.
-* Below about 6.5 ohm the input resistance turns negative near 1.5 GHz.
+* The series resistor damps the parallel resonance of Ls and the trap near
+* 1.3 GHz, which otherwise pulls mu below 1 between 1.4 and 1.7 GHz.
 xrtrap      src   trap1  sky130_fd_pr__res_generic_po w=7 l=2              $ 13.9 ohm, keeps mu above 1 near 1.6 GHz at ff_cold
 xltrap      trap1 trap2  coil l=3n q=10                                  $ larger than 2 nH to keep trap loss low at 915 MHz
 xctrap      trap2 vss    sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36    $ 2.52 pF, resonates with 3 nH at 1.83 GHz

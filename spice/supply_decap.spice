@@ -3,8 +3,7 @@
 * ----------------------------------------------------------------------------
 * Eight equal units of thin-oxide capacitance, each behind its own n+ diffusion
 * resistor. The 0.7 ohm they add in total damps the ring of the 1 nH bond wire
-* with 300 pF and still leaves about 1 ohm on vdd at 915 MHz. n+ diffusion is
-* used because the kit's res_generic_po takes no size in ngspice.
+* with 300 pF and still leaves about 1 ohm on vdd at 915 MHz.
 
 .subckt supply_decap vdd vss
 
