@@ -5,7 +5,7 @@
 .subckt bias_aux vbmt vbst code3 code2 code1 code0 vdd vss
 
 * code legs, weights 1 2 4 8
-* The unit mirrors vbmt at long L to reach 2 uA from the 30 uA/um replica, so
+* The unit mirrors vbmt at long L to reach about 2 uA from the replica MR, so
 * the leg current tracks MR only approximately over process.
 xleg0a  leg0   vbmt   vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=5    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 2 uA unit, 5 um^2 for leg matching
 xleg1a  leg1   vbmt   vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=5    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ leg unit
