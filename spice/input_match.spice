@@ -13,7 +13,7 @@ xdesd_high  rfin  vdd    sky130_fd_pr__diode_pd2nw_05v5 area=30 perim=80 rs_int=
 
 * input capacitors
 xcex        rfin  src    sky130_fd_pr__cap_mim_m3_1 w=15    l=15       $ 0.45 pF, with the MT gate capacitance sets input Q near 1
-xcc1        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ 3 x 1.5 pF against 0.33 pF of ST, k near 0.93
+xcc1        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ 3 x 1.5 pF against 0.3 pF of ST, k near 0.94
 xcc2        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ plate of Cc
 xcc3        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ plate of Cc
 
@@ -24,7 +24,7 @@ xraux       vbst  gst    vss  sky130_fd_pr__res_high_po w=0.35 l=18     $ 19 koh
 * degeneration
 * Ls is smaller than the 4.4 nH the match needs because the trap looks
 * capacitive at 915 MHz and raises the net inductance.
-xls         src   vss    coil l=3.07n q=10                               $ 4.4 nH net with the trap, real input near 50 ohm
+xls         src   vss    coil l=3.07n q=10                               $ with the trap, sets the real input near 50 ohm
 
 * 2f trap
 * The series resistor damps the parallel resonance of Ls and the trap near

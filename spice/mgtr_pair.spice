@@ -42,7 +42,7 @@ xmt30   cas   rfin  src   vss  sky130_fd_pr__nfet_01v8 w=7     l=0.5   nf=1 ad=2
 
 * secondary transistor ST, 27 units
 * ST runs near 1 uA/um at code 8, in weak inversion up to code 15. Its gate
-* capacitance, near 0.33 pF, sets the size of Cc in input_match.
+* capacitance, near 0.3 pF, sets the size of Cc in input_match.
 xst01   cas   gst   src   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 27 x 8 um = 216 um, SR in bias_aux is one more unit
 xst02   cas   gst   src   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ array unit
 xst03   cas   gst   src   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ array unit
