@@ -6,6 +6,7 @@
 xcore   rfin gst src out iref vbmt vbst code3 code2 code1 code0 vdd vss  lna_core
 xmatch  rfin gst src vbmt vbst vdd vss                                   input_match
 xtank   out rfout vdd vss                                                tank
+xdecap  vdd vss                                                          supply_decap
 
 * ============================================================================
 * Estimated wire loads

@@ -7,6 +7,5 @@
 .subckt lna_core rfin gst src out iref vbmt vbst code3 code2 code1 code0 vdd vss
 xpair   rfin gst src out vdd vss                          mgtr_pair
 xmain   iref vbmt vss                                     bias_main
-xaux    vbmt vbst code3 code2 code1 code0 vdd vss         bias_aux
-xdecap  vdd vss                                           supply_decap
+xaux    vbmt vbst code3 code2 code1 code0 srtop srtop vdd vss  bias_aux
 .ends lna_core
