@@ -6,22 +6,23 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/gavlna.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := ac noise stability transient twotone mgtr
+JOBS    ?= $(shell nproc)
+CODES   := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+POWERS  := -35,-32.5,-30,-27.5,-25,-22.5,-20
 
-.PHONY: all sim sweeps plots test check clean
+.PHONY: all sim sweeps linearity plots test check clean
 
 all: sim
 
 # ============================================================================
 # Design runs
 # ============================================================================
-# Main benches at typical, one table
+# Main benches at typical, one table, mismatch rows left out
 sim:
 	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/sim.$$bench.log 2>&1 || \
-	        { cat build/sim.$$bench.log; exit 1; }; \
-	done
-	@$(PYTHON) tools/sim_table.py build/sim.*.log
+	@$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim \
+	    > build/sim.log 2>&1 || { cat build/sim.log; exit 1; }
+	@$(PYTHON) tools/sim_table.py $(CONFIG) build/sim/spec/values.csv
 
 # DC sweeps of MT and ST about their operating points, every corner
 sweeps:
@@ -31,6 +32,15 @@ sweeps:
 	        { cat build/sweeps.$$corner.log; exit 1; }; \
 	    grep -E '^dc_sweep' build/sweeps.$$corner.log; \
 	done
+
+# IIP3 against code and against input power at typical, doc/linearity.png
+linearity:
+	@mkdir -p build
+	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at code=$(CODES) -j $(JOBS) --out build/linearity/code \
+	    > build/linearity.code.log 2>&1 || { cat build/linearity.code.log; exit 1; }
+	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at pin=$(POWERS) -j $(JOBS) --out build/linearity/pin \
+	    > build/linearity.pin.log 2>&1 || { cat build/linearity.pin.log; exit 1; }
+	@$(PYTHON) tools/linearity.py
 
 # Datasheet plots from the last signoff run
 plots:

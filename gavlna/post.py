@@ -38,13 +38,34 @@ def say(name, value):
 # ============================================================================
 # Benches
 # ============================================================================
-def iip3_of(path):
+def iip3_of(path, pin_dbm=TONE_DBM):
     time, value = load_waveform(path)
-    return two_tone_iip3(time, value, TONE_LOW_HZ, TONE_HIGH_HZ, TONE_DBM, FFT_START_S, FFT_STOP_S)
+    return two_tone_iip3(time, value, TONE_LOW_HZ, TONE_HIGH_HZ, pin_dbm, FFT_START_S, FFT_STOP_S)
+
+
+def tone_power_dbm(path):
+    """Tone power that the deck wrote as one line 'pin_dbm = value'."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such tone power file")
+    name, _, value = lines[0].partition("=") if len(lines) == 1 else ("", "", "")
+    try:
+        if name.strip() != "pin_dbm":
+            raise ValueError
+        pin_dbm = float(value)
+    except ValueError:
+        raise WaveformError(f"{path}: expected one line 'pin_dbm = value'")
+    if not -60 <= pin_dbm <= 10:
+        raise WaveformError(f"{path}: tone power {pin_dbm:g} dBm is out of range")
+    return pin_dbm
 
 
 def twotone(folder):
-    result = iip3_of(os.path.join(folder, "twotone.dat"))
+    pin_dbm = tone_power_dbm(os.path.join(folder, "twotone_pin.txt"))
+    result = iip3_of(os.path.join(folder, "twotone.dat"), pin_dbm)
+    say("pin_dbm", pin_dbm)
     for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "pout_dbm", "im3_low_dbm",
                  "im3_high_dbm", "gain_db"):
         say(name, result[name])

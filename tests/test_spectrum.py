@@ -148,8 +148,40 @@ def test_post_reads_the_run_folder(tmp_path, capsys):
     amplitude = amplitude_of(-25.0)
     time, x = record(lambda t: tones(t, amplitude, 900e6, 920e6))
     write(tmp_path / "twotone.dat", time, 3 * x - 40 * x ** 3)
+    (tmp_path / "twotone_pin.txt").write_text("pin_dbm = -2.50000e+01\n")
     assert post.main(["twotone", "--folder", str(tmp_path)]) == 0
     assert "iip3_dbm = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pin", [-35.0, -20.0])
+def test_post_takes_the_swept_tone_power(tmp_path, capsys, pin):
+    a1, a3 = 3.0, -40.0
+    amplitude = amplitude_of(pin)
+    time, x = record(lambda t: tones(t, amplitude, 900e6, 920e6))
+    write(tmp_path / "twotone.dat", time, a1 * x + a3 * x ** 3)
+    (tmp_path / "twotone_pin.txt").write_text(f"pin_dbm = {pin}\n")
+    assert post.main(["twotone", "--folder", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    fundamental = abs(a1 * amplitude + 2.25 * a3 * amplitude ** 3)
+    expected = pin + 10 * math.log10(fundamental / abs(0.75 * a3 * amplitude ** 3))
+    assert float(figures["pin_dbm"]) == pytest.approx(pin)
+    assert float(figures["iip3_dbm"]) == pytest.approx(expected, abs=0.02)
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(fundamental / amplitude), abs=0.02)
+
+
+@pytest.mark.parametrize("text, message", [(None, "no such tone power"),
+                                           ("pin_dbm = loud\n", "expected one line"),
+                                           ("pout_dbm = -25\n", "expected one line"),
+                                           ("pin_dbm = -25\npin_dbm = -20\n", "expected one line"),
+                                           ("pin_dbm = 25\n", "out of range")])
+def test_post_fails_on_a_bad_tone_power(tmp_path, capsys, text, message):
+    time, x = record(lambda t: tones(t, amplitude_of(-25.0), 900e6, 920e6))
+    write(tmp_path / "twotone.dat", time, 3 * x)
+    if text is not None:
+        (tmp_path / "twotone_pin.txt").write_text(text)
+    assert post.main(["twotone", "--folder", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
 
 
 def test_post_fails_without_its_waveform(tmp_path, capsys):

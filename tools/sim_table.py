@@ -1,35 +1,46 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# sim_table.py   table of bench figures from signoff sim logs
+# sim_table.py   bench figures beside their limits
 # ----------------------------------------------------------------------------
-import re
+import csv
 import sys
+import tomllib
 
-LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+
+def rows_of(config):
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    rows = {}
+    for path in [settings["include"]] if "include" in settings else []:
+        rows |= rows_of(path)
+    for row in settings.get("spec", []):
+        rows[row["name"]] = row
+    return rows
 
 
-def figures(path):
-    found = []
-    with open(path) as handle:
-        for line in handle:
-            match = LINE.match(line.strip())
-            if not match or "=" not in match.group(3):
-                continue
-            bench, corner, rest = match.groups()
-            for pair in rest.split(", "):
-                name, _, value = pair.partition("=")
-                found.append((bench, corner, name, value))
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+
+def main(config, values):
+    rows = rows_of(config)
+    with open(values) as handle:
+        found = list(csv.DictReader(handle))
     if not found:
-        raise SystemExit(f"error: {path} holds no figures")
-    return found
-
-
-def main(paths):
-    rows = [row for path in paths for row in figures(path)]
-    print(f"{'bench':<11}{'corner':<9}{'figure':<20}{'value':>14}")
-    for bench, corner, name, value in rows:
-        print(f"{bench:<11}{corner:<9}{name:<20}{value:>14}")
+        raise SystemExit(f"error: {values} holds no figures")
+    print(f"{'row':<24}{'where':<10}{'value':>10}  {'unit':<5}{'limit':<18}netlist")
+    for entry in found:
+        row = rows.get(entry["row"])
+        if row is None:
+            raise SystemExit(f"error: row {entry['row']} is not in {config}")
+        print(f"{entry['row']:<24}{entry['where']:<10}{float(entry['value']):>10.5g}  "
+              f"{entry['unit']:<5}{limit(row):<18}{entry['netlist']}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main(*sys.argv[1:])
