@@ -7,10 +7,12 @@ CONFIG  := signoff/gavlna.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := ac noise stability transient twotone mgtr
 JOBS    ?= $(shell nproc)
+CROSSED := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc
+SHORT   := ac stability transient mgtr
 CODES   := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 POWERS  := -35,-32.5,-30,-27.5,-25,-22.5,-20
 
-.PHONY: all sim sweeps linearity plots test check clean
+.PHONY: all sim sweeps linearity crossings plots test check clean
 
 all: sim
 
@@ -41,6 +43,14 @@ linearity:
 	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at pin=$(POWERS) -j $(JOBS) --out build/linearity/pin \
 	    > build/linearity.pin.log 2>&1 || { cat build/linearity.pin.log; exit 1; }
 	@$(PYTHON) tools/linearity.py
+
+# Shortest benches of every block at the corner crossings
+crossings:
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/crossings/crossings.toml $(SHORT) --corner $(CROSSED) --samples 0 -j $(JOBS) \
+	    --out build/crossings > build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }
+	@grep -E '^(ac|stability|transient|mgtr|loopgain|core) ' build/crossings.log
+	@$(PYTHON) tools/sim_table.py signoff/crossings/crossings.toml build/crossings/spec/values.csv
 
 # Datasheet plots from the last signoff run
 plots:
