@@ -5,10 +5,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gavlna.toml
 CORNERS := tt ss_cold ss_hot ff_cold
-BENCHES := ac noise stability transient twotone mgtr
+BENCHES := ac noise stability transient twotone mgtr loopgain
 JOBS    ?= $(shell nproc)
 CROSSED := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc
-SHORT   := ac stability transient mgtr
+SHORT   := ac stability transient mgtr loopgain
 CODES   := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 POWERS  := -35,-32.5,-30,-27.5,-25,-22.5,-20
 

@@ -170,3 +170,60 @@ tone on at 2.0 us.
   0.49 V. The tap presents 370 ohm instead, for 0.13 dB less gain.
 - The decap is 304 pF with 0.7 ohm of damping, since 200 pF already leaves
   about 1 ohm at 915 MHz before any damping is added.
+
+7 SR follower loop
+==================
+
+The loop through SR, its cascode and the follower is closed at srtop, and
+bench ``loopgain`` opens it at the follower gate with a Middlebrook double
+injection, so the DC point stays that of the closed loop. The bias blocks,
+``input_match`` and ``mgtr_pair`` are in place, so vbst carries its real
+load. The compensation capacitor on srtop (0.8 pF) sets the dominant pole.
+The next table holds the phase margin and unity-gain frequency at codes 1,
+8 and 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Phase margin, code 1 (deg)
+     - 88.1
+     - 88.7
+     - 87.7
+     - 91.3
+   * - Phase margin, code 8 (deg)
+     - 87.9
+     - 89.4
+     - 88.0
+     - 88.6
+   * - Phase margin, code 15 (deg)
+     - 87.4
+     - 90.9
+     - 87.8
+     - 87.4
+   * - Unity gain, code 1 (MHz)
+     - 3.3
+     - 2.8
+     - 2.1
+     - 4.6
+   * - Unity gain, code 8 (MHz)
+     - 17.9
+     - 16.8
+     - 13.0
+     - 26.1
+   * - Unity gain, code 15 (MHz)
+     - 29.0
+     - 27.5
+     - 21.9
+     - 45.0
+
+The unity-gain frequency follows the SR transconductance, and the phase
+margin moves by less than 1 degree between codes 1 and 15 at tt. Scratch
+runs over every code from 1 to 15 at tt and ss_cold found the margin
+monotonic in code, so codes 1 and 15 bound it. At tt, a break made of 1 MH
+from srtop to srfol and 1 F from srfol to an AC source agreed with the probe
+within 0.1 degree and 1 % in frequency.

@@ -76,7 +76,7 @@ Two commands serve the design.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: gavlna, lna_core, mgtr_pair, bias_main, bias_aux, supply_decap, input_match, tank, coil |
-| benches/ | ngspice decks (twotone, mgtr, ac, noise, stability, transient, dc_sweep) and the board around the IP |
+| benches/ | ngspice decks (twotone, mgtr, ac, noise, stability, transient, dc_sweep, loopgain) and the board around the IP |
 | gavlna/ | measurement code for the benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
