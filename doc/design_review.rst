@@ -97,3 +97,89 @@ A run named "pending" does not exist yet and stands in ``signoff/pending``.
      - The source and load are noiseless in ``.noise`` and the figure is
        taken against 4kTR at 290 K.
      - ``tests/test_sparams.py::test_hot_corner_is_held_to_290_k``, row ``nf``
+
+2 Findings on the first circuit
+===============================
+
+The first circuit was read as netlists and run at tt on the schematic, and
+the revised plan was then read against those runs. The table below holds
+cases V1 to V9 in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - IIP3 against code is a plateau (7.4 to 9.0 dBm from code 4 to 12),
+       so a floor under the a3 null sets the ceiling and the improvement over
+       code 0 is 6.41 dB against its limit of 6 dB.
+     - major
+     - FIXV1
+     - Row ``mgtr_improvement`` on the extracted core, ``make linearity``
+       (IIP3 against code and input power)
+   * - V2
+     - 150 fF more on the common source and 100 fF on the cascode node leave
+       6.14 dB, and eight mismatch samples gave 6.25 to 6.57 dB, so
+       extraction and mismatch each take most of the margin.
+     - major
+     - The margin of V1, and rows of 20 fixed-seed mismatch samples on the
+       transistors.
+     - Rows ``mismatch_iip3`` and ``mismatch_improvement`` (bench ``mgtr``),
+       ``mgtr_improvement`` on the extracted core
+   * - V3
+     - IIP3 falls from 9.75 to 7.25 dBm between -35 and -20 dBm per tone and
+       the high IM3 side is 0.8 dB worse than the low, so a small-signal
+       cubic model sits about 1 dB high.
+     - minor
+     - The model works at the test amplitude to fifth order and reports both
+       sides.
+     - ``make linearity``; row ``model_agreement`` (pending)
+   * - V4
+     - A source network that is inductive at f and near zero at 2f is
+       capacitive between its resonances, and its input resistance goes
+       negative unless the trap's series resistance is large, so the trap
+       cannot lower the residual further.
+     - blocker for V1
+     - Z at 2f near 12 ohm is kept for the given Ls, and the margin is taken
+       elsewhere (V9).
+     - Rows ``input_resistance`` and ``stability`` at every corner
+   * - V5
+     - A separate damping branch at the source must be near 4 ohm close to
+       1.75 GHz, which leaves S11 near -2 dB or a negative input resistance
+       at 915 MHz.
+     - major
+     - Not built.
+     - Rows ``s11`` and ``input_resistance``
+   * - V6
+     - The tone-spacing part of the residual alone (0.014 A/V3) exceeds its
+       budget of 0.012 A/V3, and +9 dBm over +2.4 dBm is 6.6 dB, not 8.
+     - major
+     - The residual is printed rather than budgeted, and the aim is a lower
+       third-order floor.
+     - ``make sweeps`` prints the residual at each corner, row
+       ``mgtr_improvement``
+   * - V7
+     - A peaked IIP3 against code loses about 1.2 dB in the worst of 20
+       samples at 30 % sigma of the ST current.
+     - minor
+     - No peak is required, and the 20 transistor samples must hold.
+     - Rows ``mismatch_iip3`` and ``mismatch_improvement``
+   * - V8
+     - 200 pF behind the 1 nH bond wire with a few ohms of damping leaves
+       3 ohm on vdd at 915 MHz and costs 0.9 dB of gain at ss_hot.
+     - minor
+     - 304 pF with 0.7 ohm of damping, at the top level outside the core.
+     - Rows ``gain`` at ss_hot and ``quiet``
+   * - V9
+     - Part of the floor is on the drain side: MC at twice its width gives
+       7.05 dB at tt but 5.3 and 4.75 dB at ss_hot and ff_cold, so the
+       balance of drain and source parts moves over corners.
+     - major
+     - FIXV9
+     - Bench ``mgtr`` at every corner (design notes), rows
+       ``mgtr_improvement`` and ``model_agreement`` (pending)
