@@ -2,12 +2,14 @@
 # Makefile   simulation, sweeps and sign-off of gavlna
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gavlna.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := ac noise stability transient twotone mgtr
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim sweeps plots test check clean
+.PHONY: all sim sweeps plots layout picture test check clean
 
 all: sim
 
@@ -37,12 +39,28 @@ plots:
 	$(PYTHON) tools/plots.py
 
 # ============================================================================
+# Layout
+# ============================================================================
+# Drawn core as GDS, from the kit's device generators
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/layout.log 2>&1 || \
+	    { cat build/layout.log; exit 1; }
+	@grep '^lna_core:' build/layout.log
+
+# Picture for the datasheet, through the Python that has the klayout module
+picture: build/gds/lna_core.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/lna_core_layout.png
+
+# ============================================================================
 # Checks
 # ============================================================================
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done

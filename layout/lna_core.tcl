@@ -1,0 +1,421 @@
+# ----------------------------------------------------------------------------
+# lna_core.tcl   Magic drawing of the LNA core
+# ----------------------------------------------------------------------------
+
+# ============================================================================
+# Unit sizes and counts
+# ============================================================================
+set mt_w       7
+set mt_l       0.5
+set mt_count   30
+set st_w       8
+set st_l       0.15
+set st_count   27
+set mc_w       3.33
+set mc_l       0.15
+set mc_count   30
+set leg_w      1
+set leg_l      5
+set mir_w      8
+set mir_l      1
+set dummy_nf   2
+set rf_l       4.75
+set rs_l       49
+set cf_side    45
+set cs_side    32
+set cc_side    20
+
+# ============================================================================
+# Drawing helpers
+# ============================================================================
+# Lengths are in um and land on the 5 nm grid.
+proc grid {value} { format %.3f [expr {round($value / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc stamp {layer x y half_x half_y} {
+    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# Cuts are painted last, so that no later wire paints over them.
+set cuts {}
+proc via {level x y} {
+    global cuts
+    switch $level {
+        1 { stamp m1 $x $y 0.13 0.16;  stamp m2 $x $y 0.16 0.13 }
+        2 { stamp m2 $x $y 0.185 0.14; stamp m3 $x $y 0.165 0.165 }
+        3 { stamp m3 $x $y 0.16 0.19;  stamp m4 $x $y 0.165 0.165 }
+    }
+    lappend cuts [list $level $x $y]
+}
+
+proc paint_cuts {} {
+    global cuts
+    foreach cut $cuts {
+        lassign $cut level x y
+        switch $level {
+            1 { stamp via1 $x $y 0.13 0.13 }
+            2 { stamp via2 $x $y 0.14 0.14 }
+            3 { stamp via3 $x $y 0.16 0.16 }
+        }
+    }
+}
+
+# Place a generated cell with its bounding box at x (left) and top.
+proc place {name device x top params} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width  [expr {($x2 - $x1) * 0.005}]
+    set height [expr {($y2 - $y1) * 0.005}]
+    move to [grid $x]um [grid [expr {$top - $height}]]um
+    set dev($name,left)   $x
+    set dev($name,right)  [expr {$x + $width}]
+    set dev($name,top)    $top
+    set dev($name,bottom) [expr {$top - $height}]
+    set dev($name,cx)     [expr {$x + $width / 2.0}]
+    set dev($name,cy)     [expr {$top - $height / 2.0}]
+    return $dev($name,right)
+}
+
+# Every transistor has its gate contacts on top and a tap ring in li.
+proc fet {name device w l nf x top} {
+    global dev
+    set params [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagl 100]
+    set drawn_l $l
+    if {$nf > 1 && $l < 0.33} {
+        # Short fingers are spread to the width of a poly contact, so that all
+        # contacts fit on one side instead of alternating top and bottom.
+        lappend params min_effl 0.33 min_allc 0
+        set drawn_l 0.33
+    }
+    set right [place $name $device $x $top $params]
+    set pmos [string match pfet* $device]
+    set dev($name,nf)    $nf
+    set dev($name,l)     $l
+    set dev($name,pitch) [expr {$drawn_l + 0.29}]
+    set dev($name,diff)  [expr {$dev($name,cy) - ($pmos ? 0.18 : 0.155)}]
+    set dev($name,pad)   [expr {$dev($name,diff) + $w / 2.0 + ($pmos ? 0.32 : 0.275)}]
+    return $right
+}
+
+proc strip_x {name j} {
+    global dev
+    expr {$dev($name,cx) + ($j - $dev($name,nf) / 2.0) * $dev($name,pitch)}
+}
+
+proc gate_x {name i} {
+    global dev
+    expr {$dev($name,cx) + ($i - ($dev($name,nf) - 1) / 2.0) * $dev($name,pitch)}
+}
+
+# ============================================================================
+# Channels of m2 tracks
+# ============================================================================
+proc channel {name top nets} {
+    global track
+    set y [expr {$top - 0.35}]
+    foreach net $nets {
+        set track($name,$net) $y
+        set y [expr {$y - 0.7}]
+    }
+    return [expr {$y + 0.35}]
+}
+
+proc reach {channel net x} {
+    global span
+    if {![info exists span($channel,$net)]} {
+        set span($channel,$net) [list $x $x]
+    }
+    lassign $span($channel,$net) low high
+    set span($channel,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+# m1 from a point down or up to a track, with its via
+proc drop {x y channel net} {
+    global track landed
+    set ty $track($channel,$net)
+    if {$ty < $y} {
+        rect m1 [expr {$x - 0.115}] [expr {$ty - 0.16}] [expr {$x + 0.115}] $y
+    } else {
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$ty + 0.16}]
+    }
+    # A via closer than its own width to one of the same net is merged on m1.
+    if {![info exists landed($channel,$net)]} { set landed($channel,$net) {} }
+    foreach other $landed($channel,$net) {
+        if {abs($other - $x) < 0.6} {
+            rect m1 [expr {min($x, $other) - 0.13}] [expr {$ty - 0.16}] [expr {max($x, $other) + 0.13}] [expr {$ty + 0.16}]
+            return
+        }
+    }
+    lappend landed($channel,$net) $x
+    via 1 $x $ty
+    reach $channel $net $x
+}
+
+# Source and drain strips, by net, left to right
+proc strips {name channel nets} {
+    global dev
+    set j 0
+    foreach net $nets {
+        if {$net ne "-"} { drop [strip_x $name $j] $dev($name,diff) $channel $net }
+        incr j
+    }
+}
+
+# One gate net strapped across all fingers, or one net per finger
+proc gates {name channel nets} {
+    global dev
+    set nf $dev($name,nf)
+    set pad $dev($name,pad)
+    if {[llength $nets] == 1} {
+        set half [expr {max(0.145, $dev($name,l) / 2.0 - 0.02)}]
+        rect m1 [expr {[gate_x $name 0] - $half}] [expr {$pad - 0.115}] \
+                [expr {[gate_x $name [expr {$nf - 1}]] + $half}] [expr {$pad + 0.115}]
+        set nets [lrepeat $nf [lindex $nets 0]]
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        drop [gate_x $name $i] $pad $channel [lindex $nets $i]
+    }
+}
+
+proc ring {name channel net} {
+    global dev
+    drop [expr {$dev($name,left) + 0.265}] $dev($name,cy) $channel $net
+}
+
+# Alternating strips of a finger group
+proc alternate {nf even odd} {
+    set nets {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend nets [expr {$j % 2 ? $odd : $even}] }
+    return $nets
+}
+
+# Dummy: every terminal and the ring on vss
+proc dummy {name gate_channel channel} {
+    global dev
+    strips $name $channel [alternate $dev($name,nf) vss vss]
+    gates $name $gate_channel vss
+    ring $name $channel vss
+}
+
+# ============================================================================
+# Start
+# ============================================================================
+load lna_core -force
+box 0 0 0 0
+set gap       1.0
+set well_gap  1.6
+set x0        [expr {0.5 + 16 * 0.9 + 2.0}]
+
+# ============================================================================
+# Row 1: MT with MR at its centre, and MC
+# ============================================================================
+set y [channel g1 0 {rfin iref vss vdd}]
+set top [expr {$y - 0.6}]
+set mt_left [expr {$mt_count / 2}]
+set mt_right [expr {$mt_count - $mt_left}]
+set x [fet mt_dummy_left nfet_01v8 $mt_w $mt_l $dummy_nf $x0 $top]
+set x [fet mt_left nfet_01v8 $mt_w $mt_l $mt_left [expr {$x + $gap}] $top]
+set x [fet mr nfet_01v8 $mt_w $mt_l 1 [expr {$x + $gap}] $top]
+set x [fet mt_right nfet_01v8 $mt_w $mt_l $mt_right [expr {$x + $gap}] $top]
+set x [fet mt_dummy_right nfet_01v8 $mt_w $mt_l $dummy_nf [expr {$x + $gap}] $top]
+set x [fet mc nfet_01v8 $mc_w $mc_l $mc_count [expr {$x + 2 * $gap}] $top]
+set bottom [expr {min($dev(mt_left,bottom), $dev(mc,bottom))}]
+set y [channel c12 [expr {$bottom - 0.6}] {src cas out iref vss gst srgate}]
+
+dummy mt_dummy_left g1 c12
+dummy mt_dummy_right g1 c12
+foreach name {mt_left mt_right} {
+    strips $name c12 [alternate $dev($name,nf) src cas]
+    gates $name g1 rfin
+    ring $name c12 vss
+}
+strips mr c12 {iref vss}
+gates mr g1 iref
+ring mr c12 vss
+strips mc c12 [alternate $mc_count cas out]
+gates mc g1 vdd
+ring mc c12 vss
+
+# ============================================================================
+# Row 2: ST with SR at its centre
+# ============================================================================
+set top [expr {$y - 0.6}]
+set st_left [expr {$st_count / 2}]
+set st_right [expr {$st_count - $st_left}]
+set x [fet st_dummy_left nfet_01v8 $st_w $st_l $dummy_nf $x0 $top]
+set x [fet st_left nfet_01v8 $st_w $st_l $st_left [expr {$x + $gap}] $top]
+set x [fet sr nfet_01v8 $st_w $st_l 1 [expr {$x + $gap}] $top]
+set x [fet st_right nfet_01v8 $st_w $st_l $st_right [expr {$x + $gap}] $top]
+set x [fet st_dummy_right nfet_01v8 $st_w $st_l $dummy_nf [expr {$x + $gap}] $top]
+set y [channel c24 [expr {$dev(sr,bottom) - 0.6}] \
+          {src cas srdrain vss code3 code2 code1 code0 vdd srtop pgate off}]
+
+dummy st_dummy_left c12 c24
+dummy st_dummy_right c12 c24
+foreach name {st_left st_right} {
+    strips $name c24 [alternate $dev($name,nf) src cas]
+    gates $name c12 gst
+    ring $name c24 vss
+}
+strips sr c24 {srdrain vss}
+gates sr c12 srgate
+ring sr c24 vss
+
+# ============================================================================
+# Row 3: code switches, SR loop, PMOS mirror and code-0 detect
+# ============================================================================
+set top [expr {$y - 0.6}]
+set x $x0
+foreach bit {0 1 2 3} {
+    set x [fet sw$bit nfet_01v8 [expr {0.42 * (1 << $bit)}] 0.15 1 $x $top]
+    set x [expr {$x + $gap}]
+}
+set x [fet cr nfet_01v8 0.42 0.15 1 $x $top]
+set x [fet fol nfet_01v8_lvt 8 0.15 1 [expr {$x + $gap}] $top]
+set x [fet mirror pfet_01v8_lvt $mir_w $mir_l 3 [expr {$x + $well_gap}] $top]
+set x [fet nor_p pfet_01v8 1 0.15 4 [expr {$x + $well_gap}] $top]
+set x [expr {$x + $well_gap - $gap}]
+set pulls {nor_n3 off code3 nor_n2 off code2 nor_n1 off code1 nor_n0 off code0 \
+           pull_vbst vbst off pull_srtop srtop off}
+foreach {name drain gate} $pulls {
+    set x [fet $name nfet_01v8 0.42 0.15 1 [expr {$x + $gap}] $top]
+}
+set y [channel c43 [expr {$dev(fol,bottom) - 0.6}] \
+          {leg0 leg1 leg2 leg3 pgate srdrain srtop srgate vdd vbst off vss vbmt}]
+
+foreach bit {0 1 2 3} {
+    strips sw$bit c43 [list leg$bit pgate]
+    gates sw$bit c24 code$bit
+    ring sw$bit c43 vss
+}
+strips cr c43 {srdrain srtop}
+gates cr c24 vdd
+ring cr c43 vss
+strips fol c43 {srgate vdd}
+gates fol c24 srtop
+ring fol c43 vss
+
+# xpo, xpd1 and xpd2 share one diffusion
+strips mirror c43 {srtop vdd pgate vdd}
+gates mirror c24 pgate
+ring mirror c43 vdd
+strips nor_p c43 {vdd - - - off}
+gates nor_p c24 {code3 code2 code1 code0}
+ring nor_p c43 vdd
+foreach {name drain gate} $pulls {
+    strips $name c43 [list $drain vss]
+    gates $name c24 $gate
+    ring $name c43 vss
+}
+
+# ============================================================================
+# Row 4: code legs and follower sink
+# ============================================================================
+# Drain strips from the left: leg0, then leg3 2 3 1 3 2 3 shared by finger
+# pairs, then the follower sink.
+set top [expr {$y - 0.6}]
+fet legs nfet_01v8 $leg_w $leg_l 16 $x0 $top
+set y [channel c3c [expr {$dev(legs,bottom) - 0.6}] {leg0 leg1 leg2 leg3 vss srgate vbmt vbst srtop iref}]
+
+set nets {}
+foreach drain {leg0 leg3 leg2 leg3 leg1 leg3 leg2 leg3 srgate} { lappend nets $drain vss }
+strips legs c3c [lrange $nets 0 end-1]
+gates legs c43 vbmt
+ring legs c3c vss
+
+# ============================================================================
+# MIM capacitors and poly resistors
+# ============================================================================
+set top [expr {$y - 2.0}]
+set x $x0
+foreach {name side net} [list cf $cf_side vbmt cs $cs_side vbst cc $cc_side srtop] {
+    set limit [expr {$side + 1}]
+    set x [place $name cap_mim_m3_1 $x $top [list w $side l $side wmax $limit lmax $limit]]
+    set xa [expr {$dev($name,left) + 3.0}]
+    set ty $track(c3c,$net)
+    rect m4 [expr {$xa - 0.5}] [expr {$dev($name,top) - 1.5}] [expr {$xa + 0.5}] [expr {$ty + 0.3}]
+    rect m3 [expr {$xa - 0.85}] [expr {$ty - 0.25}] [expr {$xa + 0.25}] [expr {$ty + 0.25}]
+    via 3 $xa $ty
+    via 2 [expr {$xa - 0.6}] $ty
+    reach c3c $net [expr {$xa - 0.6}]
+    set x [expr {$x + 3.0}]
+}
+
+# Bottom plates on m3, joined to each other and to the vss trunk
+rect m3 $dev(cf,right) $dev(cs,bottom) $dev(cs,left) [expr {$dev(cs,bottom) + 2.0}]
+rect m3 $dev(cs,right) $dev(cc,bottom) $dev(cc,left) [expr {$dev(cc,bottom) + 2.0}]
+
+set x [expr {$x + 1.0}]
+foreach {name length high low} [list rf $rf_l iref vbmt rs $rs_l srgate vbst] {
+    set x [place $name res_high_po_0p35 $x $top [list w 0.35 l $length guard 0]]
+    set cx $dev($name,cx)
+    drop $cx [expr {$dev($name,top) - 1.0}] c3c $high
+    set yb [expr {$dev($name,bottom) + 1.0}]
+    rect m1 [expr {$cx - 0.115}] [expr {$yb - 0.115}] [expr {$cx + 0.815}] [expr {$yb + 0.115}]
+    drop [expr {$cx + 0.7}] $yb c3c $low
+    set x [expr {$x + 2.5}]
+}
+set floor [expr {min($dev(rs,bottom), $dev(cf,bottom))}]
+
+# ============================================================================
+# Trunks and buses
+# ============================================================================
+# Nets on more than one channel get an m3 trunk at the left edge.
+set trunk_nets {}
+foreach key [lsort [array names span]] {
+    lassign [split $key ,] channel net
+    lappend uses($net) $channel
+}
+set slot 0
+foreach net {vss vdd src cas iref vbmt vbst srgate srdrain srtop pgate off leg0 leg1 leg2 leg3} {
+    if {![info exists uses($net)] || [llength $uses($net)] < 2} { continue }
+    set trunk($net) [expr {0.5 + $slot * 0.9}]
+    incr slot
+    set ys {}
+    foreach channel $uses($net) {
+        lappend ys $track($channel,$net)
+        reach $channel $net $trunk($net)
+        via 2 $trunk($net) $track($channel,$net)
+    }
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    if {$net eq "vss"} { set low $dev(cf,bottom) }
+    rect m3 [expr {$trunk($net) - 0.2}] $low [expr {$trunk($net) + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+rect m3 [expr {$trunk(vss) - 0.2}] $dev(cf,bottom) $dev(cf,left) [expr {$dev(cf,bottom) + 2.0}]
+
+foreach key [array names span] {
+    lassign [split $key ,] channel net
+    lassign $span($key) low high
+    set y $track($channel,$net)
+    rect m2 [expr {$low - 0.3}] [expr {$y - 0.2}] [expr {$high + 0.3}] [expr {$y + 0.2}]
+}
+paint_cuts
+
+# ============================================================================
+# Ports
+# ============================================================================
+foreach {net channel} {rfin g1 gst c12 src c12 out c12 iref c12 vbmt c3c vbst c3c \
+                       code3 c24 code2 c24 code1 c24 code0 c24 vdd c24 vss c24} {
+    set x [lindex $span($channel,$net) 0]
+    set y $track($channel,$net)
+    box [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.15}]]um
+    label $net c metal2
+    port make
+}
+
+# ============================================================================
+# Output
+# ============================================================================
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "lna_core: %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+file mkdir build/gds
+gds write build/gds/lna_core.gds
+quit -noprompt
