@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
 # Makefile   simulation, sweeps and sign-off of gavlna
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
+PYTHON     ?= python3
 PYTHON_EXE ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/gavlna.toml
-CORNERS := tt ss_cold ss_hot ff_cold
-BENCHES := ac noise stability transient twotone mgtr
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF    ?= signoff
+CONFIG     := signoff/gavlna.toml
+CORNERS    := tt ss_cold ss_hot ff_cold
+BENCHES    := ac noise stability transient twotone mgtr
+PDK_ROOT   ?= /opt/pdk
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all sim sweeps plots layout picture test check clean
 

@@ -18,6 +18,12 @@ set leg_w      1
 set leg_l      5
 set mir_w      8
 set mir_l      1
+set switch_w   0.42
+set cr_w       0.42
+set fol_w      8
+set logic_pw   1
+set logic_nw   0.42
+set short_l    0.15
 set dummy_nf   2
 set rf_l       4.75
 set rs_l       49
@@ -83,7 +89,9 @@ proc place {name device x top params} {
     return $dev($name,right)
 }
 
-# Every transistor has its gate contacts on top and a tap ring in li.
+# Every transistor has its gate contacts on top and a tap ring in li. The
+# offsets of the diffusion centre and of the contact row from the cell centre
+# are those that the kit's generator draws with topc 1 and botc 0.
 proc fet {name device w l nf x top} {
     global dev
     set params [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagl 100]
@@ -205,13 +213,14 @@ proc dummy {name gate_channel channel} {
 }
 
 # ============================================================================
-# Start
+# Cell and spacing
 # ============================================================================
 load lna_core -force
 box 0 0 0 0
-set gap       1.0
-set well_gap  1.6
-set x0        [expr {0.5 + 16 * 0.9 + 2.0}]
+set gap         1.0
+set well_gap    1.6
+set trunk_nets  {vss vdd iref vbmt vbst srgate srdrain srtop pgate off leg0 leg1 leg2 leg3}
+set x0          [expr {0.5 + [llength $trunk_nets] * 0.9 + 3.0}]
 
 # ============================================================================
 # Row 1: MT with MR at its centre, and MC
@@ -274,18 +283,18 @@ ring sr c24 vss
 set top [expr {$y - 0.6}]
 set x $x0
 foreach bit {0 1 2 3} {
-    set x [fet sw$bit nfet_01v8 [expr {0.42 * (1 << $bit)}] 0.15 1 $x $top]
+    set x [fet sw$bit nfet_01v8 [expr {$switch_w * (1 << $bit)}] $short_l 1 $x $top]
     set x [expr {$x + $gap}]
 }
-set x [fet cr nfet_01v8 0.42 0.15 1 $x $top]
-set x [fet fol nfet_01v8_lvt 8 0.15 1 [expr {$x + $gap}] $top]
+set x [fet cr nfet_01v8 $cr_w $short_l 1 $x $top]
+set x [fet fol nfet_01v8_lvt $fol_w $short_l 1 [expr {$x + $gap}] $top]
 set x [fet mirror pfet_01v8_lvt $mir_w $mir_l 3 [expr {$x + $well_gap}] $top]
-set x [fet nor_p pfet_01v8 1 0.15 4 [expr {$x + $well_gap}] $top]
+set x [fet nor_p pfet_01v8 $logic_pw $short_l 4 [expr {$x + $well_gap}] $top]
 set x [expr {$x + $well_gap - $gap}]
 set pulls {nor_n3 off code3 nor_n2 off code2 nor_n1 off code1 nor_n0 off code0 \
            pull_vbst vbst off pull_srtop srtop off}
 foreach {name drain gate} $pulls {
-    set x [fet $name nfet_01v8 0.42 0.15 1 [expr {$x + $gap}] $top]
+    set x [fet $name nfet_01v8 $logic_nw $short_l 1 [expr {$x + $gap}] $top]
 }
 set y [channel c43 [expr {$dev(fol,bottom) - 0.6}] \
           {leg0 leg1 leg2 leg3 pgate srdrain srtop srgate vdd vbst off vss vbmt}]
@@ -302,7 +311,7 @@ strips fol c43 {srgate vdd}
 gates fol c24 srtop
 ring fol c43 vss
 
-# xpo, xpd1 and xpd2 share one diffusion
+# xpo, xpd1 and xpd2 in one diffusion
 strips mirror c43 {srtop vdd pgate vdd}
 gates mirror c24 pgate
 ring mirror c43 vdd
@@ -316,79 +325,122 @@ foreach {name drain gate} $pulls {
 }
 
 # ============================================================================
-# Row 4: code legs and follower sink
+# Rows 4 and 5: code legs and follower sink
 # ============================================================================
-# Drain strips from the left: leg0, then leg3 2 3 1 3 2 3 shared by finger
-# pairs, then the follower sink.
+# Drain strips from the left. Single fingers sit at the row ends, and the
+# finger pairs of leg3 and leg2 lie symmetric about each row centre.
 set top [expr {$y - 0.6}]
-fet legs nfet_01v8 $leg_w $leg_l 16 $x0 $top
-set y [channel c3c [expr {$dev(legs,bottom) - 0.6}] {leg0 leg1 leg2 leg3 vss srgate vbmt vbst srtop iref}]
+fet legs_a nfet_01v8 $leg_w $leg_l 8 $x0 $top
+set y [channel c45 [expr {$dev(legs_a,bottom) - 0.6}] {leg0 leg1 leg2 leg3 vss vbmt}]
+strips legs_a c45 {leg0 vss leg3 vss leg2 vss leg3 vss leg1}
+gates legs_a c43 vbmt
+ring legs_a c45 vss
 
-set nets {}
-foreach drain {leg0 leg3 leg2 leg3 leg1 leg3 leg2 leg3 srgate} { lappend nets $drain vss }
-strips legs c3c [lrange $nets 0 end-1]
-gates legs c43 vbmt
-ring legs c3c vss
+set top [expr {$y - 0.6}]
+fet legs_b nfet_01v8 $leg_w $leg_l 8 $x0 $top
+set y [channel c5 [expr {$dev(legs_b,bottom) - 0.6}] {leg1 leg2 leg3 vss srgate}]
+strips legs_b c5 {leg1 vss leg3 vss leg2 vss leg3 vss srgate}
+gates legs_b c45 vbmt
+ring legs_b c5 vss
 
 # ============================================================================
-# MIM capacitors and poly resistors
+# Poly resistors
 # ============================================================================
-set top [expr {$y - 2.0}]
-set x $x0
-foreach {name side net} [list cf $cf_side vbmt cs $cs_side vbst cc $cc_side srtop] {
-    set limit [expr {$side + 1}]
-    set x [place $name cap_mim_m3_1 $x $top [list w $side l $side wmax $limit lmax $limit]]
-    set xa [expr {$dev($name,left) + 3.0}]
-    set ty $track(c3c,$net)
-    rect m4 [expr {$xa - 0.5}] [expr {$dev($name,top) - 1.5}] [expr {$xa + 0.5}] [expr {$ty + 0.3}]
-    rect m3 [expr {$xa - 0.85}] [expr {$ty - 0.25}] [expr {$xa + 0.25}] [expr {$ty + 0.25}]
-    via 3 $xa $ty
-    via 2 [expr {$xa - 0.6}] $ty
-    reach c3c $net [expr {$xa - 0.6}]
-    set x [expr {$x + 3.0}]
-}
-
-# Bottom plates on m3, joined to each other and to the vss trunk
-rect m3 $dev(cf,right) $dev(cs,bottom) $dev(cs,left) [expr {$dev(cs,bottom) + 2.0}]
-rect m3 $dev(cs,right) $dev(cc,bottom) $dev(cc,left) [expr {$dev(cc,bottom) + 2.0}]
-
-set x [expr {$x + 1.0}]
-foreach {name length high low} [list rf $rf_l iref vbmt rs $rs_l srgate vbst] {
-    set x [place $name res_high_po_0p35 $x $top [list w 0.35 l $length guard 0]]
+# Both stand in the free m1 between the trunks and the rows.
+set top [expr {$track(c12,srgate) - 1.0}]
+foreach {name length x high low low_channel} [list rf $rf_l [expr {$x0 - 3.2}] iref vbmt c43 \
+                                                  rs $rs_l [expr {$x0 - 1.9}] srgate vbst c43] {
+    place $name res_high_po_0p35 $x $top [list w 0.35 l $length guard 0]
     set cx $dev($name,cx)
-    drop $cx [expr {$dev($name,top) - 1.0}] c3c $high
+    drop $cx [expr {$dev($name,top) - 1.0}] c12 $high
     set yb [expr {$dev($name,bottom) + 1.0}]
     rect m1 [expr {$cx - 0.115}] [expr {$yb - 0.115}] [expr {$cx + 0.815}] [expr {$yb + 0.115}]
-    drop [expr {$cx + 0.7}] $yb c3c $low
-    set x [expr {$x + 2.5}]
+    drop [expr {$cx + 0.7}] $yb $low_channel $low
 }
-set floor [expr {min($dev(rs,bottom), $dev(cf,bottom))}]
+
+# ============================================================================
+# MIM capacitors
+# ============================================================================
+# cf lies over the bias rows, whose devices its vss bottom plate shields. cs
+# and cc stand beside rows 2 to 5. Top plates leave on m4, and bottom plates
+# reach a vss track through an m3 tab.
+proc mim {name side x top} {
+    set limit [expr {$side + 1}]
+    place $name cap_mim_m3_1 $x $top [list w $side l $side wmax $limit lmax $limit]
+}
+
+proc plate_tab {name channel} {
+    global dev track
+    set y $track($channel,vss)
+    set x $dev($name,left)
+    rect m3 [expr {$x - 1.3}] [expr {$y - 0.3}] [expr {$x + 0.5}] [expr {$y + 0.3}]
+    via 2 [expr {$x - 0.8}] $y
+    reach $channel vss [expr {$x - 0.8}]
+}
+
+# cs starts below row 1, so rows 2 to 5 alone set the column.
+set right 0
+foreach name {mt_dummy_right st_dummy_right pull_srtop legs_a} {
+    set right [expr {max($right, $dev($name,right))}]
+}
+mim cf $cf_side $x0 $dev(fol,top)
+set column [expr {max($right, $dev(cf,right)) + 3.5}]
+mim cs $cs_side $column [expr {$track(c12,srgate) - 2.0}]
+mim cc $cc_side $column [expr {$dev(cs,bottom) - 3.0}]
+
+set stub(vbmt) [expr {$dev(cf,top) - 3.0}]
+rect m4 0 [expr {$stub(vbmt) - 0.5}] [expr {$x0 + 2.0}] [expr {$stub(vbmt) + 0.5}]
+plate_tab cf c43
+
+set stub(vbst) [expr {($track(c24,src) + $track(c24,off)) / 2.0}]
+rect m4 0 [expr {$stub(vbst) - 0.5}] [expr {$column + 2.0}] [expr {$stub(vbst) + 0.5}]
+plate_tab cs c24
+rect m3 $dev(cc,left) $dev(cc,top) $dev(cc,right) $dev(cs,bottom)
+
+# cc turns up between cf and the capacitor column to the srtop track.
+set gap_x [expr {($dev(cf,right) + $column) / 2.0}]
+set ty $track(c43,srtop)
+set cc_y [expr {$dev(cc,top) - 3.0}]
+rect m4 [expr {$gap_x - 0.5}] [expr {$cc_y - 0.5}] [expr {$column + 2.0}] [expr {$cc_y + 0.5}]
+rect m4 [expr {$gap_x - 0.5}] [expr {min($ty, $cc_y) - 0.5}] [expr {$gap_x + 0.5}] [expr {max($ty, $cc_y) + 0.5}]
+rect m3 [expr {$gap_x - 0.85}] [expr {$ty - 0.25}] [expr {$gap_x + 0.25}] [expr {$ty + 0.25}]
+via 3 $gap_x $ty
+via 2 [expr {$gap_x - 0.6}] $ty
+reach c43 srtop [expr {$gap_x - 0.6}]
 
 # ============================================================================
 # Trunks and buses
 # ============================================================================
-# Nets on more than one channel get an m3 trunk at the left edge.
-set trunk_nets {}
+# A net on more than one channel, or with a capacitor stub, gets an m3 trunk
+# at the left edge. The RF nets src and cas instead cross row 2 beside SR,
+# which keeps their buses short.
 foreach key [lsort [array names span]] {
     lassign [split $key ,] channel net
     lappend uses($net) $channel
 }
+set trunk(src) [expr {$dev(sr,left) - 0.5}]
+set trunk(cas) [expr {$dev(sr,right) + 0.5}]
 set slot 0
-foreach net {vss vdd src cas iref vbmt vbst srgate srdrain srtop pgate off leg0 leg1 leg2 leg3} {
-    if {![info exists uses($net)] || [llength $uses($net)] < 2} { continue }
-    set trunk($net) [expr {0.5 + $slot * 0.9}]
-    incr slot
+foreach net [concat src cas $trunk_nets] {
+    if {[llength $uses($net)] < 2 && ![info exists stub($net)]} { continue }
+    if {![info exists trunk($net)]} {
+        set trunk($net) [expr {0.5 + $slot * 0.9}]
+        incr slot
+    }
+    set x $trunk($net)
     set ys {}
     foreach channel $uses($net) {
         lappend ys $track($channel,$net)
-        reach $channel $net $trunk($net)
-        via 2 $trunk($net) $track($channel,$net)
+        reach $channel $net $x
+        via 2 $x $track($channel,$net)
     }
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    if {$net eq "vss"} { set low $dev(cf,bottom) }
-    rect m3 [expr {$trunk($net) - 0.2}] $low [expr {$trunk($net) + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    if {[info exists stub($net)]} {
+        lappend ys $stub($net)
+        via 3 $x $stub($net)
+    }
+    rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
-rect m3 [expr {$trunk(vss) - 0.2}] $dev(cf,bottom) $dev(cf,left) [expr {$dev(cf,bottom) + 2.0}]
 
 foreach key [array names span] {
     lassign [split $key ,] channel net
@@ -401,7 +453,7 @@ paint_cuts
 # ============================================================================
 # Ports
 # ============================================================================
-foreach {net channel} {rfin g1 gst c12 src c12 out c12 iref c12 vbmt c3c vbst c3c \
+foreach {net channel} {rfin g1 gst c12 src c12 out c12 iref c12 vbmt c43 vbst c43 \
                        code3 c24 code2 c24 code1 c24 code0 c24 vdd c24 vss c24} {
     set x [lindex $span($channel,$net) 0]
     set y $track($channel,$net)

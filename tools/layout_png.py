@@ -22,7 +22,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=1200):
+def main(gds, png, width=800):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -67,7 +67,8 @@ Two commands serve the design.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the main benches at tt through `signoff sim` and prints one table |
-| `make check` | runs the pytest tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the core with Magic into build/gds/lna_core.gds |
+| `make check` | runs the pytest tests, draws the core, then runs `signoff run` on each configuration in `signoff/` |
 
 `make sweeps` prints the DC sweeps of MT and ST at each corner, and `make plots` draws the plots from the last `signoff run`. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The Python package `gavlna/` holds the measurements that the benches' post scripts run (two-tone IIP3, S-parameter figures and noise figure), and needs numpy. CI runs `.ci/run`, which installs the Python packages in `requirements.txt` and calls `make check`.
 
@@ -78,6 +79,7 @@ Two commands serve the design.
 | spice/ | one subcircuit a file: gavlna, lna_core, mgtr_pair, bias_main, bias_aux, supply_decap, input_match, tank, coil |
 | benches/ | ngspice decks (twotone, mgtr, ac, noise, stability, transient, dc_sweep) and the board around the IP |
 | gavlna/ | measurement code for the benches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | Magic script that draws lna_core from the kit's device generators |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design notes and the picture of the drawn core |
 | tests/ | pytest tests of the measurements, with their cases |
