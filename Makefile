@@ -1,18 +1,21 @@
 # ----------------------------------------------------------------------------
 # Makefile   simulation, sweeps and sign-off of gavlna
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/gavlna.toml
-CORNERS := tt ss_cold ss_hot ff_cold
-BENCHES := ac noise stability transient twotone mgtr loopgain
-JOBS    ?= $(shell nproc)
-CROSSED := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc
-SHORT   := ac stability transient mgtr loopgain
-CODES   := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
-POWERS  := -35,-32.5,-30,-27.5,-25,-22.5,-20
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
+CONFIG     := signoff/gavlna.toml
+CORNERS    := tt ss_cold ss_hot ff_cold
+BENCHES    := ac noise stability transient twotone mgtr loopgain
+JOBS       ?= $(shell nproc)
+CROSSED    := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc
+SHORT      := ac stability transient mgtr loopgain
+CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+POWERS     := -35,-32.5,-30,-27.5,-25,-22.5,-20
+PDK_ROOT   ?= /opt/pdk
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim sweeps linearity crossings plots test check clean
+.PHONY: all sim sweeps linearity crossings plots layout picture test check clean
 
 all: sim
 
@@ -57,12 +60,28 @@ plots:
 	$(PYTHON) tools/plots.py
 
 # ============================================================================
+# Layout
+# ============================================================================
+# Drawn core as GDS, from the kit's device generators
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/layout.log 2>&1 || \
+	    { cat build/layout.log; exit 1; }
+	@grep '^lna_core:' build/layout.log
+
+# Picture for the datasheet, through the Python that has the klayout module
+picture: build/gds/lna_core.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/lna_core_layout.png
+
+# ============================================================================
 # Checks
 # ============================================================================
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
