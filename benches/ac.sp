@@ -3,7 +3,6 @@
 * ac.sp   gain, match and isolation in band
 * ----------------------------------------------------------------------------
 .include ../spice/coil.spice
-.include ../spice/lna_core.spice
 .include ../spice/gavlna.spice
 .include board.spice
 

@@ -3,6 +3,9 @@
 * dc_sweep.sp   Taylor coefficients of MT and ST at bias
 * ----------------------------------------------------------------------------
 .include ../spice/coil.spice
+.include ../spice/mgtr_pair.spice
+.include ../spice/bias_main.spice
+.include ../spice/bias_aux.spice
 
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 

@@ -3,6 +3,9 @@
 * loopgain.sp   phase margin of the SR follower loop
 * ----------------------------------------------------------------------------
 .include ../spice/coil.spice
+.include ../spice/mgtr_pair.spice
+.include ../spice/bias_main.spice
+.include ../spice/bias_aux.spice
 
 .param code = 8
 

@@ -3,7 +3,6 @@
 * mgtr.sp   IIP3 gain of the secondary over code 0
 * ----------------------------------------------------------------------------
 .include ../spice/coil.spice
-.include ../spice/lna_core.spice
 .include ../spice/gavlna.spice
 .include board.spice
 

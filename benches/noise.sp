@@ -3,7 +3,6 @@
 * noise.sp   input-referred noise against a 290 K source
 * ----------------------------------------------------------------------------
 .include ../spice/coil.spice
-.include ../spice/lna_core.spice
 .include ../spice/gavlna.spice
 .include board.spice
 

@@ -3,7 +3,6 @@
 * stability.sp   mu and input resistance over a wide band
 * ----------------------------------------------------------------------------
 .include ../spice/coil.spice
-.include ../spice/lna_core.spice
 .include ../spice/gavlna.spice
 .include board.spice
 

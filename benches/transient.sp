@@ -3,7 +3,6 @@
 * transient.sp   supply ramp, idle power and noise, tone gain
 * ----------------------------------------------------------------------------
 .include ../spice/coil.spice
-.include ../spice/lna_core.spice
 .include ../spice/gavlna.spice
 .include board.spice
 

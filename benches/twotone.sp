@@ -3,7 +3,6 @@
 * twotone.sp   two-tone IIP3 at the default code
 * ----------------------------------------------------------------------------
 .include ../spice/coil.spice
-.include ../spice/lna_core.spice
 .include ../spice/gavlna.spice
 .include board.spice
 
