@@ -31,8 +31,8 @@ RIN_LOW_HZ      = 0.9e9
 RIN_HIGH_HZ     = 2.0e9
 
 
-def say(name, value):
-    print(f"{name} = {value:.4f}")
+def say(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}")
 
 
 # ============================================================================
@@ -98,7 +98,9 @@ def stability(folder):
     frequency, matrix = load_sparams(os.path.join(folder, "stability.dat"))
     factor = mu(matrix)
     worst = int(np.argmin(factor))
-    say("mu_min", factor[worst])
+    # mu tends to 1 at the top of the band, where four places would round a
+    # value just under 1 up to 1.0000
+    say("mu_min", factor[worst], 6)
     say("mu_min_ghz", frequency[worst] / 1e9)
     say("rin_min_ohm", float(np.min(band(frequency, input_resistance(matrix), RIN_LOW_HZ,
                                          RIN_HIGH_HZ))))
