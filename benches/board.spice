@@ -5,7 +5,7 @@
 
 .param code    = 8
 .param iref_dc = 100u
-.param lg      = 22n
+.param lg      = 20n
 
 * ============================================================================
 * Supply bond wire

@@ -44,7 +44,7 @@ voutst  vdd    outst  0
 * The coil of 4.4 nH alone is the degeneration that the same match would need
 * without the trap.
 xmatchp rfinp gstp srcp 0 0 vdd 0                  input_match
-xlgp    rfinp lgp  coil l=22n q=30
+xlgp    rfinp lgp  coil l=20n q=30
 cblockp lgp   srcbp 12p
 rsrcp   srcbp 0    50
 izp     0     srcp dc 0 ac 1

@@ -19,7 +19,7 @@ that the bias blocks give at code 8 and its drain behind MC. The coefficients
 are Taylor terms of drain current against gate voltage, from five-point
 differences with a 10 mV step. The source impedance is that of the passive
 input network (transistors left out). The next table holds the record of
-2026-12-22 for the final sizes.
+2026-12-23 for the final sizes.
 
 .. list-table::
    :header-rows: 1
@@ -30,75 +30,76 @@ input network (transistors left out). The next table holds the record of
      - ss_hot
      - ff_cold
    * - MT a1 (mS)
-     - 23.2
-     - 26.3
-     - 20.0
-     - 28.2
+     - 23.6
+     - 27.1
+     - 20.6
+     - 28.5
    * - MT a2 (mA/V2)
-     - 43.3
-     - 59.1
-     - 30.2
-     - 67.5
+     - 45.5
+     - 64.0
+     - 32.5
+     - 70.3
    * - MT a3 (A/V3)
-     - -0.047
-     - -0.069
-     - -0.043
-     - -0.068
+     - -0.042
+     - -0.056
+     - -0.041
+     - -0.052
    * - ST current alone (uA)
-     - 227
-     - 195
-     - 210
-     - 258
+     - 184
+     - 155
+     - 170
+     - 211
    * - ST a3 (A/V3)
-     - 0.157
-     - 0.215
-     - 0.132
-     - 0.373
+     - 0.175
+     - 0.221
+     - 0.135
+     - 0.340
    * - k at the ST gate
-     - 0.938
-     - 0.942
-     - 0.946
-     - 0.928
+     - 0.941
+     - 0.945
+     - 0.948
+     - 0.932
    * - a3 of MT + k^3 a3 of ST (A/V3)
-     - 0.082
-     - 0.111
-     - 0.069
-     - 0.230
+     - 0.104
+     - 0.130
+     - 0.074
+     - 0.223
    * - Source impedance at 2f, with trap (ohm)
-     - 12.8
-     - 13.0
-     - 14.0
-     - 12.8
+     - 13.6
+     - 13.5
+     - 14.6
+     - 14.2
    * - Same, 4.4 nH coil and no trap (ohm)
      - 50.7
      - 50.7
      - 50.7
      - 50.7
    * - Source impedance at 20 MHz, with trap (ohm)
-     - 1.81
-     - 1.81
-     - 1.81
-     - 1.81
+     - 1.53
+     - 1.53
+     - 1.53
+     - 1.53
    * - Residual (2/3) a2^2 Z at 2f, with trap (A/V3)
-     - 0.049
-     - 0.080
-     - 0.030
-     - 0.118
+     - 0.054
+     - 0.088
+     - 0.031
+     - 0.124
    * - Same, no trap (A/V3)
-     - 0.195
-     - 0.310
-     - 0.108
-     - 0.467
+     - 0.203
+     - 0.330
+     - 0.109
+     - 0.443
    * - Budget, a quarter of abs(a3 of MT) (A/V3)
-     - 0.012
-     - 0.017
-     - 0.011
-     - 0.017
+     - 0.010
+     - 0.014
+     - 0.010
+     - 0.013
 
 The ST current follows the rule I_ST >= 2 x 6 (n UT)^3 x abs(a3 of MT). The
 first MT (0.15 um) had a3 near -0.10 A/V3 and n UT near 41 mV, so the rule
 asked for 83 uA and 154 uA was chosen. After MT was lengthened (note 3) ST
-was widened by half at the same current density, to 227 uA at code 8.
+was widened by half at the same current density, to 227 uA at code 8. With
+MT at 0.7 um and ST at a lower density (note 7) it carries 184 uA.
 
 The static sum of a3 is positive at code 8, so by the sweeps alone ST
 over-cancels. The two-tone run puts the best IIP3 at code 8 all the same
@@ -170,3 +171,87 @@ tone on at 2.0 us.
   0.49 V. The tap presents 370 ohm instead, for 0.13 dB less gain.
 - The decap is 304 pF with 0.7 ohm of damping, since 200 pF already leaves
   about 1 ohm at 915 MHz before any damping is added.
+
+7 Margin on the IIP3 improvement
+================================
+
+At MT 30 x 7/0.5 um and ST 27 x 8/0.15 um, IIP3 against code was a plateau
+near +9 dBm and the improvement over code 0 was 6.4 dB. Scratch runs split
+the floor under the null. With the cascode node held by an ideal source, the
+null was sharp (13.9 dBm at code 2), so the source-side residual does not set
+the plateau. Holding only the MT drain or only the ST drain ideal left the
+plateau near +10 dBm, and shorting the cascode node at 2f or at 20 MHz
+lowered IIP3 at codes 4 and 8. The cascode-node swing against the drain
+dependence of both devices therefore sets the floor, and its 2f and
+tone-spacing parts appear to supply some of the cancellation that ST was
+sized for.
+
+The floor is moved by the MT length and the ST density, as the next table
+shows (tt, improvement over code 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MT unit
+     - ST units
+     - Improvement (dB)
+     - S21 (dB)
+   * - 7/0.5
+     - 27 x 8/0.15
+     - 6.4
+     - 13.0
+   * - 8.4/0.6
+     - 40 x 8/0.15
+     - 7.4
+     - 13.0
+   * - 9.8/0.7
+     - 36 x 8/0.15
+     - 7.8
+     - 12.3
+   * - 9.8/0.7
+     - 24 x 12.8/0.15
+     - 8.2
+     - 13.0
+   * - 10.5/0.75
+     - 25 x 12.8/0.15
+     - 8.3
+     - 12.5
+
+A longer MT lowers the drain dependence and raises the plateau, but its
+gate capacitance lowers the gain, so Cex fell to a 20 fF trim, Ls to
+2.6 nH and the board Lg to 20 nH. Raising the ST current at 1 uA/um placed
+the null right at tt but over-cancelled at ss_hot and ff_cold (6.1 and
+5.6 dB). The same current at 0.63 uA/um, in 24 units of 12.8 um with SR as
+one more unit, holds the null near code 8 at every corner. MC at 32 units
+was as good as 30 to 34, while 24 and 40 units lost 0.6 dB and more.
+A smaller trap resistor gave no gain, and at 7 ohm it cut mu to 0.96 at
+ff_cold.
+
+The improvement with the final sizes is given in the next table. IIP3 at tt
+is 8.4, 10.0, 10.5, 10.3 and 10.1 dBm at codes 4, 6, 8, 10 and 12. With
+150 fF more on the common source and 100 fF on the cascode node the
+improvement at tt is 8.1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - IIP3 at code 8 (dBm)
+     - 10.5
+     - 9.7
+     - 8.7
+     - 9.7
+   * - IIP3 at code 0 (dBm)
+     - 2.3
+     - 2.0
+     - 1.5
+     - 2.1
+   * - Improvement (dB)
+     - 8.2
+     - 7.7
+     - 7.2
+     - 7.6

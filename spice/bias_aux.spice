@@ -41,7 +41,7 @@ xpo     srtop  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1
 * A diode-connected SR would sit 0.25 V below the ST drain and, through DIBL,
 * bend the code law and the ST to SR ratio. Hold SR drain one cascode drop below
 * vdd instead, as MC holds ST, and close the diode through a follower.
-xsr     srdrain srgate vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ one ST unit, 1.2 um^2 for ST current matching
+xsr     srdrain srgate vss    vss  sky130_fd_pr__nfet_01v8     w=12.8 l=0.15 nf=1 ad=3.712  as=3.712  pd=26.18  ps=26.18  $ one ST unit, 1.9 um^2 for ST current matching
 xcr     srtop  vdd    srdrain vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum width, holds the SR drain near the ST drain
 xfol    vdd    srfol  srgate vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ low threshold keeps PMOS and cascode headroom
 xfsink  srgate vbmt   vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=5    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ one leg unit, 2 uA follower bias

@@ -12,10 +12,10 @@ xdesd_low   vss   rfin   sky130_fd_pr__diode_pw2nd_05v5 area=30 perim=80 rs_int=
 xdesd_high  rfin  vdd    sky130_fd_pr__diode_pd2nw_05v5 area=30 perim=80 rs_int=600   $ same edge as the low diode, 22 fF
 
 * input capacitors
-xcex        rfin  src    sky130_fd_pr__cap_mim_m3_1 w=15    l=15       $ 0.45 pF, with the MT gate capacitance sets input Q near 1
-xcc1        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ 3 x 1.5 pF against 0.3 pF of ST, k near 0.94
-xcc2        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ plate of Cc
-xcc3        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=27.4  l=27.4     $ plate of Cc
+xcex        rfin  src    sky130_fd_pr__cap_mim_m3_1 w=3     l=3        $ 20 fF trim, the 0.7 um MT gate alone sets input Q near 1
+xcc1        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=32.6  l=32.6     $ 3 x 2.1 pF against 0.42 pF of ST, k near 0.94
+xcc2        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=32.6  l=32.6     $ plate of Cc
+xcc3        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=32.6  l=32.6     $ plate of Cc
 
 * gate feeds
 xrmain      vbmt  rfin   vss  sky130_fd_pr__res_high_po w=0.35 l=9.5    $ 10 kohm, 120 ns start-up with the 12 pF board DC block
@@ -24,7 +24,7 @@ xraux       vbst  gst    vss  sky130_fd_pr__res_high_po w=0.35 l=18     $ 19 koh
 * degeneration
 * Ls is smaller than the 4.4 nH the match needs because the trap looks
 * capacitive at 915 MHz and raises the net inductance.
-xls         src   vss    coil l=3.07n q=10                               $ with the trap, sets the real input near 50 ohm
+xls         src   vss    coil l=2.6n q=10                                $ with the trap, sets the real input near 50 ohm
 
 * 2f trap
 * The series resistor damps the parallel resonance of Ls and the trap near

@@ -9,15 +9,15 @@ The amplifier is drawn below. Lg and the input DC block are board parts, and Ls,
 ```
               board           |                         chip
                               |
- 50 ohm --||-- Lg 22 nH ------+-- rfin ---+------------ MT gate (30 x 7/0.5)
-        12 pF  (Q 30)         |   ESD     |  Cex 0.45 pF to src
-                              |           +--|| Cc 4.5 pF -- gst -- ST gate (27 x 8/0.15)
+ 50 ohm --||-- Lg 20 nH ------+-- rfin ---+------------ MT gate (30 x 9.8/0.7)
+        12 pF  (Q 30)         |   ESD     |  Cex 20 fF to src
+                              |           +--|| Cc 6.4 pF -- gst -- ST gate (24 x 12.8/0.15)
                               |           |                          |
  iref 100 uA ----------------> bias_main --- vbmt --10k--> rfin      |
  code3..0 ------------------->  bias_aux  --- vbst --19k--> gst      |
                               |                                      |
                               |  MT, ST drains -- cas -- MC (gate on vdd) -- out
-                              |  common source -- src -- Ls 3.07 nH to vss
+                              |  common source -- src -- Ls 2.6 nH to vss
                               |                     +-- 13.9 ohm + 3 nH + 2.52 pF to vss (2f trap)
                               |  out -- Ld 15 nH to vdd, C1/C2 tap, 9.1 pF DC block -- rfout
                               |  vdd -- 304 pF damped MOS decap
@@ -37,20 +37,20 @@ The pins of the IP are listed in the next table.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/gavlna.toml --only spec` on 2026-12-22, on the schematic (no layout is extracted yet), at the default code 8. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C).
+The figures below come from `signoff run signoff/gavlna.toml --only spec` on 2026-12-23, on the schematic (no layout is extracted yet), at the default code 8. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| IIP3, 900 and 920 MHz at -25 dBm per tone (dBm) | -6 or more | 8.8 | 9.0 | 8.7 | 9.2 |
-| IIP3 over code 0, secondary off (dB) | 6 or more, tt | 6.4 | | | |
-| Gain S21 at 915 MHz (dB) | 10 or more | 13.0 | 12.8 | 11.7 | 14.0 |
-| Worst S11, 902 to 928 MHz (dB) | -7 or less | -27.4 | -25.8 | -19.3 | -22.2 |
-| NF at 915 MHz, 290 K source (dB) | 4.5 or less | 2.43 | 2.07 | 3.36 | 1.61 |
-| Lowest mu, 0.1 to 10 GHz | 1 or more | 1.0011 | 1.0008 | 1.0008 | 1.0014 |
-| Lowest input resistance, 0.9 to 2 GHz (ohm) | 0 or more | 11.1 | 12.8 | 13.9 | 7.7 |
-| rfout peak to peak when idle (mV) | 1 or less | 0.0007 | 0.0013 | 0.0017 | 0.0001 |
-| Tone gain after start-up, transient (dB) | 10 or more | 13.0 | 12.8 | 11.7 | 14.0 |
-| Idle supply power (mW) | 12 or less, tt | 5.70 | | | |
+| IIP3, 900 and 920 MHz at -25 dBm per tone (dBm) | -6 or more | 10.5 | 9.7 | 8.7 | 9.7 |
+| IIP3 over code 0, secondary off (dB) | 6 or more, tt | 8.2 | | | |
+| Gain S21 at 915 MHz (dB) | 10 or more | 13.0 | 13.1 | 11.9 | 13.9 |
+| Worst S11, 902 to 928 MHz (dB) | -7 or less | -13.9 | -15.8 | -12.5 | -15.2 |
+| NF at 915 MHz, 290 K source (dB) | 4.5 or less | 2.67 | 2.14 | 3.46 | 1.89 |
+| Lowest mu, 0.1 to 10 GHz | 1 or more | 1.0013 | 1.0010 | 1.0009 | 1.0018 |
+| Lowest input resistance, 0.9 to 2 GHz (ohm) | 0 or more | 10.3 | 11.6 | 12.3 | 8.0 |
+| rfout peak to peak when idle (mV) | 1 or less | 0.0007 | 0.0014 | 0.0017 | 0.0001 |
+| Tone gain after start-up, transient (dB) | 10 or more | 13.1 | 13.1 | 11.9 | 13.9 |
+| Idle supply power (mW) | 12 or less, tt | 5.63 | | | |
 
 The S-parameters at the four corners and the two-tone output spectrum at tt come from the same run, drawn by `make plots` (schematic).
 
@@ -58,7 +58,7 @@ The S-parameters at the four corners and the two-tone output spectrum at tt come
 
 ![Two-tone output at tt](doc/twotone.png)
 
-IIP3 with code 0 is 2.4 dBm at tt in the same run. The stretch goal of 0 dBm IIP3 at tt is met on the schematic. The rows model_agreement and mismatch_yield are not built yet and stand in `signoff/pending`, which also lists the drawn core, the planted faults and the other open parts.
+IIP3 with code 0 is 2.3 dBm at tt in the same run. The stretch goal of 0 dBm IIP3 at tt is met on the schematic. The rows model_agreement and mismatch_yield are not built yet and stand in `signoff/pending`, which also lists the drawn core, the planted faults and the other open parts.
 
 ## 4 Use
 
