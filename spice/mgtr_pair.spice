@@ -8,8 +8,8 @@
 * Units stay separate instances, so that the layout can draw the array with
 * the replica MR as one more unit at its centre. L is 0.7 um, not minimum,
 * because the drain dependence of MT against the cascode node swing sets the
-* floor under the gm3 null. At 0.15 um the improvement was near 3 dB, at
-* 0.5 um it was 6.4 dB.
+* floor under the gm3 null (6.4 dB of IIP3 improvement at 0.5 um, 8.2 dB at
+* 0.7 um).
 xmt01   cas   rfin  src   vss  sky130_fd_pr__nfet_01v8 w=9.8   l=0.7   nf=1 ad=2.842  as=2.842  pd=20.18  ps=20.18  $ 30 x 9.8 um = 294 um, 3.0 mA, moderate inversion
 xmt02   cas   rfin  src   vss  sky130_fd_pr__nfet_01v8 w=9.8   l=0.7   nf=1 ad=2.842  as=2.842  pd=20.18  ps=20.18  $ array unit
 xmt03   cas   rfin  src   vss  sky130_fd_pr__nfet_01v8 w=9.8   l=0.7   nf=1 ad=2.842  as=2.842  pd=20.18  ps=20.18  $ array unit
@@ -42,9 +42,9 @@ xmt29   cas   rfin  src   vss  sky130_fd_pr__nfet_01v8 w=9.8   l=0.7   nf=1 ad=2
 xmt30   cas   rfin  src   vss  sky130_fd_pr__nfet_01v8 w=9.8   l=0.7   nf=1 ad=2.842  as=2.842  pd=20.18  ps=20.18  $ array unit
 
 * secondary transistor ST, 24 units
-* ST runs near 0.63 uA/um at code 8, in weak inversion up to code 15. The low
-* density gives more gm3 for its gm2 than the earlier 1 uA/um. Its gate
-* capacitance, near 0.42 pF, sets the size of Cc in input_match.
+* ST runs near 0.63 uA/um at code 8, in weak inversion up to code 15. At
+* 1 uA/um the null held at tt but moved off code 8 at ss_hot and ff_cold. The
+* gate capacitance, near 0.42 pF, sets the size of Cc in input_match.
 xst01   cas   gst   src   vss  sky130_fd_pr__nfet_01v8 w=12.8  l=0.15  nf=1 ad=3.712  as=3.712  pd=26.18  ps=26.18  $ 24 x 12.8 um = 307 um, SR in bias_aux is one more unit
 xst02   cas   gst   src   vss  sky130_fd_pr__nfet_01v8 w=12.8  l=0.15  nf=1 ad=3.712  as=3.712  pd=26.18  ps=26.18  $ array unit
 xst03   cas   gst   src   vss  sky130_fd_pr__nfet_01v8 w=12.8  l=0.15  nf=1 ad=3.712  as=3.712  pd=26.18  ps=26.18  $ array unit
