@@ -5,15 +5,15 @@
 # ============================================================================
 # Unit sizes and counts
 # ============================================================================
-set mt_w       7
-set mt_l       0.5
+set mt_w       9.8
+set mt_l       0.7
 set mt_count   30
-set st_w       8
+set st_w       12.8
 set st_l       0.15
-set st_count   27
+set st_count   24
 set mc_w       3.33
 set mc_l       0.15
-set mc_count   30
+set mc_count   32
 set leg_w      1
 set leg_l      5
 set mir_w      8
