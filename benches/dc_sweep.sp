@@ -44,14 +44,14 @@ voutst  vdd    outst  0
 * Source impedance of the passive input network
 * ============================================================================
 * The transistors are left out, so their capacitance is not in this figure.
-* The coil of 4.4 nH alone is the degeneration that the same match would need
+* The coil of 3.5 nH alone is the degeneration that the same match would need
 * without the trap.
 xmatchp rfinp gstp srcp 0 0 vdd 0                  input_match
 xlgp    rfinp lgp  coil l=20n q=30
 cblockp lgp   srcbp 12p
 rsrcp   srcbp 0    50
 izp     0     srcp dc 0 ac 1
-xlsn    srcn  0    coil l=4.4n q=10
+xlsn    srcn  0    coil l=3.5n q=10
 izn     0     srcn dc 0 ac 1
 
 .control

@@ -22,7 +22,7 @@ xrmain      vbmt  rfin   vss  sky130_fd_pr__res_high_po w=0.35 l=9.5    $ 10 koh
 xraux       vbst  gst    vss  sky130_fd_pr__res_high_po w=0.35 l=18     $ 19 kohm, 0.04 dB of NF
 
 * degeneration
-* Ls is smaller than the 4.4 nH the match needs because the trap looks
+* Ls is smaller than the 3.5 nH the match needs because the trap looks
 * capacitive at 915 MHz and raises the net inductance.
 xls         src   vss    coil l=2.6n q=10                                $ with the trap, sets the real input near 50 ohm
 
