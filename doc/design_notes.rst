@@ -227,6 +227,46 @@ was as good as 30 to 34, while 24 and 40 units lost 0.6 dB and more.
 A smaller trap resistor gave no gain, and at 7 ohm it cut mu to 0.96 at
 ff_cold.
 
+Three attempts were recorded at all four corners before the final sizes, as
+the next table shows (bench ``mgtr``, schematic, improvement over code 0 in
+dB). MC at 60 units is the cascode-node lever alone, and it lost the
+improvement at ss_hot and ff_cold because the null moved away from code 8
+there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - First circuit (MT 7/0.5, ST 27 x 8/0.15, MC 30)
+     - 6.41
+     - 7.02
+     - 6.93
+     - 7.15
+   * - Attempt 1, MC at 60 units
+     - 6.58
+     - 6.57
+     - 4.58
+     - 3.84
+   * - Attempt 2, MT 9.1/0.65, ST 40 x 8/0.15, Ls 2.8 nH, Lg 20.5 nH
+     - 7.62
+     - 7.27
+     - 6.06
+     - 5.61
+   * - Attempt 3, MT 9.8/0.7, ST 25 x 12.8/0.15, Ls 2.6 nH, Lg 19 nH
+     - 7.94
+     - 7.53
+     - 6.99
+     - 7.48
+   * - Final, MT 9.8/0.7, ST 24 x 12.8/0.15, MC 32, Lg 20 nH
+     - 8.17
+     - 7.70
+     - 7.25
+     - 7.65
+
 The improvement with the final sizes is given in the next table. IIP3 at tt
 is 8.4, 10.0, 10.5, 10.3 and 10.1 dBm at codes 4, 6, 8, 10 and 12. With
 150 fF more on the common source and 100 fF on the cascode node the

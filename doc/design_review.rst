@@ -119,7 +119,10 @@ cases V1 to V9 in the same form.
        so a floor under the a3 null sets the ceiling and the improvement over
        code 0 is 6.41 dB against its limit of 6 dB.
      - major
-     - FIXV1
+     - MT lengthened to 0.7 um (30 x 9.8/0.7) and ST run at 0.63 uA/um
+       (24 x 12.8/0.15), with Cc 6.4 pF, Cex a 20 fF trim, Ls 2.6 nH and
+       Lg 20 nH. The improvement at tt is 8.2 dB on the schematic and 7.7 dB
+       on the extracted core.
      - Row ``mgtr_improvement`` on the extracted core, ``make linearity``
        (IIP3 against code and input power)
    * - V2
@@ -180,6 +183,10 @@ cases V1 to V9 in the same form.
        7.05 dB at tt but 5.3 and 4.75 dB at ss_hot and ff_cold, so the
        balance of drain and source parts moves over corners.
      - major
-     - FIXV9
+     - With the cascode node held by an ideal source the null is sharp
+       (13.9 dBm at code 2), so the drain part sets the plateau. The longer MT
+       lowers it, and the lower ST density keeps the null near code 8 at every
+       corner. MC stays at 32 units, since 60 units lost 2.3 to 3.3 dB at
+       ss_hot and ff_cold. Attempts are recorded in the design notes.
      - Bench ``mgtr`` at every corner (design notes), rows
        ``mgtr_improvement`` and ``model_agreement`` (pending)
