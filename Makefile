@@ -51,9 +51,10 @@ linearity:
 crossings:
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/crossings/crossings.toml $(SHORT) --corner $(CROSSED) --samples 0 -j $(JOBS) \
-	    --out build/crossings > build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }
-	@grep -E '^(ac|stability|transient|mgtr|loopgain|core) ' build/crossings.log
-	@$(PYTHON) tools/sim_table.py signoff/crossings/crossings.toml build/crossings/spec/values.csv
+	    --out build/crossings > build/crossings.log 2>&1; status=$$?; \
+	    grep -E '^(ac|stability|transient|mgtr|loopgain) ' build/crossings.log; \
+	    $(PYTHON) tools/sim_table.py signoff/crossings/crossings.toml build/crossings/spec/values.csv; \
+	    exit $$status
 
 # Datasheet plots from the last signoff run
 plots:

@@ -352,3 +352,73 @@ runs over every code from 1 to 15 at tt and ss_cold found the margin
 monotonic in code, so codes 1 and 15 bound it. At tt, a break made of 1 MH
 from srtop to srfol and 1 F from srfol to an AC source agreed with the probe
 within 0.1 degree and 1 % in frequency.
+
+9 Stability of the extracted core
+=================================
+
+With the core extracted, mu fell just under 1 in two places. Near 6 GHz it
+was 0.99981 at ss_hot, and removing the 36 fF of wiring between out and the
+cascode node alone restored it, because that capacitance lies across MC.
+Near 10 GHz it was 0.9999 at ss with low R and C (a crossing), where both
+ports are nearly lossless and mu tends to 1 at any corner. A 3 ohm poly
+resistor in series at rfout (``tank``) now adds loss at the output port,
+which puts the lowest mu at 1.009 to 1.010, at 0.1 GHz, at every corner and
+crossing, for 0.2 to 0.3 dB of gain. A resistor of 50 ohm in the MC gate was
+tried and lowered mu to 0.9986 near 5 GHz. The post script prints mu to six
+places, because four places rounded 0.99998 up to 1.0000.
+
+10 Corner crossings
+===================
+
+``make crossings`` runs the benches ac, stability, transient, mgtr and
+loopgain on the extracted core at four crossings of the specification's
+ranges. The crossing ss_hot_low_rc (ss, 1.62 V, 85 C, low R and C) is also a
+sign-off corner of ``gavlna.toml``, because it gave the lowest mu and S11.
+The next table holds the run of 2026-12-23 after the output resistor was
+added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low (ff, 1.62 V, 85 C)
+     - ss_cold_low_rc
+     - ss_hot_low_rc
+     - ff_cold_high_rc
+   * - S21 (dB)
+     - 12.16
+     - 13.15
+     - 11.80
+     - 13.21
+   * - Worst S11 (dB)
+     - -11.0
+     - -12.7
+     - -10.4
+     - -14.4
+   * - Lowest mu
+     - 1.0088
+     - 1.0100
+     - 1.0097
+     - 1.0091
+   * - IIP3 at code 8 (dBm)
+     - 6.76
+     - 7.49
+     - 7.20
+     - 9.06
+   * - IIP3 over code 0 (dB)
+     - 4.90
+     - 5.97
+     - 6.05
+     - 6.24
+   * - SR loop phase margin, lowest of codes 1, 8, 15 (deg)
+     - 86.8
+     - 87.1
+     - 85.4
+     - 86.7
+
+Every row of the specification that holds at every corner is met at the
+crossings. The improvement over code 0 is specified at tt only, and it is
+lowest at ff with 1.62 V and 85 C (4.9 dB), where the null has moved away
+from code 8. The SR loop and the start-up transient were read from the same
+run, with the tone gain 12.1 to 13.4 dB and the idle output below 0.003 mV
+peak to peak.

@@ -17,11 +17,17 @@ xc2a   tap    vss    sky130_fd_pr__cap_mim_m3_1    w=25.4   l=25.4      $ C2 2.6
 xc2b   tap    vss    sky130_fd_pr__cap_mim_m3_1    w=25.4   l=25.4      $ second C2 plate
 
 * output DC block
-xcb1   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ 9.1 pF in five full plates, tuned out by C1 and C2
-xcb2   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
-xcb3   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
-xcb4   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
-xcb5   tap    rfout  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
+xcb1   tap    rfoutb  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ 9.1 pF in five full plates, tuned out by C1 and C2
+xcb2   tap    rfoutb  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
+xcb3   tap    rfoutb  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
+xcb4   tap    rfoutb  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
+xcb5   tap    rfoutb  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ DC block plate
+
+* output loss
+* Both ports are nearly lossless near 10 GHz, where mu of the extracted core
+* fell to 0.9999 at ss with low R and C. A few ohms in series at rfout add
+* the loss that holds mu above 1 for 0.2 dB of gain.
+xrstab rfoutb rfout  sky130_fd_pr__res_generic_po  w=16     l=1         $ 3 ohm
 
 * DC bleeds
 xrb1   tap    vss    vss  sky130_fd_pr__res_high_po  w=0.35 l=20        $ 21 kohm, the tap has no other DC path

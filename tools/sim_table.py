@@ -33,12 +33,12 @@ def main(config, values):
         found = list(csv.DictReader(handle))
     if not found:
         raise SystemExit(f"error: {values} holds no figures")
-    print(f"{'row':<24}{'where':<10}{'value':>10}  {'unit':<5}{'limit':<18}netlist")
+    print(f"{'row':<24}{'where':<16}{'value':>10}  {'unit':<5}{'limit':<18}netlist")
     for entry in found:
         row = rows.get(entry["row"])
         if row is None:
             raise SystemExit(f"error: row {entry['row']} is not in {config}")
-        print(f"{entry['row']:<24}{entry['where']:<10}{float(entry['value']):>10.5g}  "
+        print(f"{entry['row']:<24}{entry['where']:<16}{float(entry['value']):>10.5g}  "
               f"{entry['unit']:<5}{limit(row):<18}{entry['netlist']}")
 
 
