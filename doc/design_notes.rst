@@ -420,5 +420,5 @@ Every row of the specification that holds at every corner is met at the
 crossings. The improvement over code 0 is specified at tt only, and it is
 lowest at ff with 1.62 V and 85 C (4.9 dB), where the null has moved away
 from code 8. The SR loop and the start-up transient were read from the same
-run, with the tone gain 12.1 to 13.4 dB and the idle output below 0.003 mV
+run, with the tone gain 11.8 to 13.2 dB and the idle output below 0.003 mV
 peak to peak.
