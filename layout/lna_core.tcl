@@ -91,10 +91,12 @@ proc place {name device x top params} {
 
 # Every transistor has its gate contacts on top and a tap ring in li. The
 # offsets of the diffusion centre and of the contact row from the cell centre
-# are those that the kit's generator draws with topc 1 and botc 0.
-proc fet {name device w l nf x top} {
+# are those that the kit's generator draws with topc 1 and botc 0, and mirror
+# with flip 1. Extra arguments go to the generator (viadrn covers the even
+# strips, viasrc the odd ones).
+proc fet {name device w l nf x top {extra {}} {flip 0}} {
     global dev
-    set params [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagl 100]
+    set params [list w $w l $l nf $nf guard 1 topc [expr {!$flip}] botc $flip viagl 100 {*}$extra]
     set drawn_l $l
     if {$nf > 1 && $l < 0.33} {
         # Short fingers are spread to the width of a poly contact, so that all
@@ -107,8 +109,12 @@ proc fet {name device w l nf x top} {
     set dev($name,nf)    $nf
     set dev($name,l)     $l
     set dev($name,pitch) [expr {$drawn_l + 0.29}]
-    set dev($name,diff)  [expr {$dev($name,cy) - ($pmos ? 0.18 : 0.155)}]
-    set dev($name,pad)   [expr {$dev($name,diff) + $w / 2.0 + ($pmos ? 0.32 : 0.275)}]
+    set side [expr {$flip ? -1 : 1}]
+    set dev($name,w)     $w
+    set dev($name,diff)  [expr {$dev($name,cy) - $side * ($pmos ? 0.18 : 0.155)}]
+    set dev($name,pad)   [expr {$dev($name,diff) + $side * ($w / 2.0 + ($pmos ? 0.32 : 0.275))}]
+    set dev($name,lower) [expr {$dev($name,diff) - $w / 2.0 + 0.35}]
+    set dev($name,upper) [expr {$dev($name,diff) + $w / 2.0 - 0.35}]
     return $right
 }
 
@@ -166,12 +172,14 @@ proc drop {x y channel net} {
     reach $channel $net $x
 }
 
-# Source and drain strips, by net, left to right
-proc strips {name channel nets} {
+# Source and drain strips, by net, left to right, from the diffusion centre
+# or from the given height
+proc strips {name channel nets {y {}}} {
     global dev
+    if {$y eq ""} { set y $dev($name,diff) }
     set j 0
     foreach net $nets {
-        if {$net ne "-"} { drop [strip_x $name $j] $dev($name,diff) $channel $net }
+        if {$net ne "-"} { drop [strip_x $name $j] $y $channel $net }
         incr j
     }
 }
@@ -225,31 +233,56 @@ set x0          [expr {0.5 + [llength $trunk_nets] * 0.9 + 3.0}]
 # ============================================================================
 # Row 1: MT with MR at its centre, and MC
 # ============================================================================
+# In MT and ST, src keeps m1 on the lower 60% of its strips for a low series
+# resistance, and cas has m1 only at the top, where an m2 bus runs across the
+# row. The two nets then face each other mostly in li. MC hangs below that
+# bus with its gate row at the bottom, and out leaves under it on m3.
 set y [channel g1 0 {rfin iref vss vdd}]
 set top [expr {$y - 0.6}]
+set pair_cover {viadrn +60 viasrc -15}
 set mt_left [expr {$mt_count / 2}]
 set mt_right [expr {$mt_count - $mt_left}]
 set x [fet mt_dummy_left nfet_01v8 $mt_w $mt_l $dummy_nf $x0 $top]
-set x [fet mt_left nfet_01v8 $mt_w $mt_l $mt_left [expr {$x + $gap}] $top]
+set x [fet mt_left nfet_01v8 $mt_w $mt_l $mt_left [expr {$x + $gap}] $top $pair_cover]
 set x [fet mr nfet_01v8 $mt_w $mt_l 1 [expr {$x + $gap}] $top]
-set x [fet mt_right nfet_01v8 $mt_w $mt_l $mt_right [expr {$x + $gap}] $top]
+set x [fet mt_right nfet_01v8 $mt_w $mt_l $mt_right [expr {$x + $gap}] $top $pair_cover]
 set x [fet mt_dummy_right nfet_01v8 $mt_w $mt_l $dummy_nf [expr {$x + $gap}] $top]
-set x [fet mc nfet_01v8 $mc_w $mc_l $mc_count [expr {$x + 2 * $gap}] $top]
-set bottom [expr {min($dev(mt_left,bottom), $dev(mc,bottom))}]
-set y [channel c12 [expr {$bottom - 0.6}] {src cas out iref vss gst srgate}]
+set track(r1,cas) $dev(mt_left,upper)
+set x [fet mc nfet_01v8 $mc_w $mc_l $mc_count [expr {$x + 2 * $gap}] [expr {$track(r1,cas) - 0.3}] \
+          {viadrn -30 viasrc +30} 1]
+set track(mc,out) [expr {$dev(mc,bottom) - 0.6}]
+set bottom [expr {min($dev(mt_left,bottom), $track(mc,out) - 0.3)}]
+set y [channel c12 [expr {$bottom - 0.6}] {src iref vss gst srgate}]
 
 dummy mt_dummy_left g1 c12
 dummy mt_dummy_right g1 c12
 foreach name {mt_left mt_right} {
-    strips $name c12 [alternate $dev($name,nf) src cas]
+    strips $name c12 [alternate $dev($name,nf) src -] $dev($name,lower)
+    strips $name r1 [alternate $dev($name,nf) - cas] $track(r1,cas)
     gates $name g1 rfin
     ring $name c12 vss
 }
 strips mr c12 {iref vss}
 gates mr g1 iref
 ring mr c12 vss
-strips mc c12 [alternate $mc_count cas out]
-gates mc g1 vdd
+
+# MC drains down to the out bus on m2
+strips mc r1 [alternate $mc_count cas -] $dev(mc,upper)
+for {set j 1} {$j < $mc_count} {incr j 2} {
+    set x [strip_x mc $j]
+    via 1 $x $dev(mc,lower)
+    rect m2 [expr {$x - 0.16}] $track(mc,out) [expr {$x + 0.16}] $dev(mc,lower)
+    via 2 $x $track(mc,out)
+}
+set out_end [expr {$dev(mc,right) + 1.5}]
+rect m3 [expr {[strip_x mc 1] - 0.2}] [expr {$track(mc,out) - 0.3}] $out_end [expr {$track(mc,out) + 0.3}]
+via 3 [expr {$out_end - 0.3}] $track(mc,out)
+
+# MC gate strap, fed from vdd past the right side of the ring
+set feed_x [expr {$dev(mc,right) + 0.6}]
+rect m1 [expr {[gate_x mc 0] - 0.145}] [expr {$dev(mc,pad) - 0.115}] \
+        [expr {$feed_x + 0.115}] [expr {$dev(mc,pad) + 0.115}]
+drop $feed_x $dev(mc,pad) g1 vdd
 ring mc c12 vss
 
 # ============================================================================
@@ -259,17 +292,19 @@ set top [expr {$y - 0.6}]
 set st_left [expr {$st_count / 2}]
 set st_right [expr {$st_count - $st_left}]
 set x [fet st_dummy_left nfet_01v8 $st_w $st_l $dummy_nf $x0 $top]
-set x [fet st_left nfet_01v8 $st_w $st_l $st_left [expr {$x + $gap}] $top]
+set x [fet st_left nfet_01v8 $st_w $st_l $st_left [expr {$x + $gap}] $top $pair_cover]
 set x [fet sr nfet_01v8 $st_w $st_l 1 [expr {$x + $gap}] $top]
-set x [fet st_right nfet_01v8 $st_w $st_l $st_right [expr {$x + $gap}] $top]
+set x [fet st_right nfet_01v8 $st_w $st_l $st_right [expr {$x + $gap}] $top $pair_cover]
 set x [fet st_dummy_right nfet_01v8 $st_w $st_l $dummy_nf [expr {$x + $gap}] $top]
+set track(r2,cas) $dev(st_left,upper)
 set y [channel c24 [expr {$dev(sr,bottom) - 0.6}] \
-          {src cas srdrain vss code3 code2 code1 code0 vdd srtop pgate off}]
+          {src srdrain vss code3 code2 code1 code0 vdd srtop pgate off}]
 
 dummy st_dummy_left c12 c24
 dummy st_dummy_right c12 c24
 foreach name {st_left st_right} {
-    strips $name c24 [alternate $dev($name,nf) src cas]
+    strips $name c24 [alternate $dev($name,nf) src -] $dev($name,lower)
+    strips $name r2 [alternate $dev($name,nf) - cas] $track(r2,cas)
     gates $name c12 gst
     ring $name c24 vss
 }
@@ -409,17 +444,31 @@ via 2 [expr {$gap_x - 0.6}] $ty
 reach c43 srtop [expr {$gap_x - 0.6}]
 
 # ============================================================================
+# Output lead
+# ============================================================================
+# out leaves on m4 at the right edge, away from cas, src and the capacitors.
+set edge $dev(cs,right)
+rect m4 [expr {$out_end - 0.6}] [expr {$track(mc,out) - 0.5}] $edge [expr {$track(mc,out) + 0.5}]
+
+# ============================================================================
 # Trunks and buses
 # ============================================================================
 # A net on more than one channel, or with a capacitor stub, gets an m3 trunk
-# at the left edge. The RF nets src and cas instead cross row 2 beside SR,
-# which keeps their buses short.
+# at the left edge. The RF nets src and cas instead cross beside SR, which
+# keeps their buses short. The cas trunk stands over the first MT cas strip
+# right of SR, clear of the src m1.
 foreach key [lsort [array names span]] {
     lassign [split $key ,] channel net
     lappend uses($net) $channel
 }
 set trunk(src) [expr {$dev(sr,left) - 0.5}]
-set trunk(cas) [expr {$dev(sr,right) + 0.5}]
+set trunk(cas) $dev(mt_right,right)
+foreach name {mt_left mt_right} {
+    for {set j 1} {$j < $dev($name,nf)} {incr j 2} {
+        set x [strip_x $name $j]
+        if {$x > $dev(sr,right) && $x < $trunk(cas)} { set trunk(cas) $x }
+    }
+}
 set slot 0
 foreach net [concat src cas $trunk_nets] {
     if {[llength $uses($net)] < 2 && ![info exists stub($net)]} { continue }
@@ -453,12 +502,18 @@ paint_cuts
 # ============================================================================
 # Ports
 # ============================================================================
-foreach {net channel} {rfin g1 gst c12 src c12 out c12 iref c12 vbmt c43 vbst c43 \
+foreach {net channel} {rfin g1 gst c12 src c12 out mc iref c12 vbmt c43 vbst c43 \
                        code3 c24 code2 c24 code1 c24 code0 c24 vdd c24 vss c24} {
-    set x [lindex $span($channel,$net) 0]
     set y $track($channel,$net)
+    if {$net eq "out"} {
+        set x [expr {$edge - 0.4}]
+        set layer metal4
+    } else {
+        set x [lindex $span($channel,$net) 0]
+        set layer metal2
+    }
     box [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.15}]]um
-    label $net c metal2
+    label $net c $layer
     port make
 }
 
