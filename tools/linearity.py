@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 # Reads the two twotone sweeps that `make linearity` leaves under
 # build/linearity and writes doc/linearity.png.
-import csv
 import glob
 import os
 import re
@@ -44,10 +43,14 @@ def sweep(name):
 
 
 def netlist(name):
-    with open(os.path.join(RUNS, name, "spec", "values.csv")) as handle:
-        kinds = {row["netlist"] for row in csv.DictReader(handle)}
+    """Which netlist of the core the runs simulated, read from their cells.spice."""
+    kinds = set()
+    for path in glob.glob(os.path.join(RUNS, name, "spec", "twotone", "*", "cells.spice")):
+        with open(path) as handle:
+            kinds.add("extracted core" if "* lna_core, extracted by Magic" in handle.read()
+                      else "schematic")
     if len(kinds) != 1:
-        raise SystemExit(f"error: {RUNS}/{name} mixes netlists {sorted(kinds)}")
+        raise SystemExit(f"error: {RUNS}/{name} has runs of {sorted(kinds) or 'no netlist'}")
     return kinds.pop()
 
 
@@ -75,7 +78,6 @@ def main():
         axis.set_xlabel(label)
         axis.set_ylabel("IIP3 (dBm)")
         axis.grid(True, alpha=0.4)
-    left.axhline(-6, color="0.5", linewidth=0.8)
     left.legend(fontsize=7)
     figure.suptitle(f"gavlna IIP3 at tt, {kind}, make linearity", fontsize=10)
     figure.tight_layout()
