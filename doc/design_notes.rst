@@ -422,3 +422,49 @@ lowest at ff with 1.62 V and 85 C (4.9 dB), where the null has moved away
 from code 8. The SR loop and the start-up transient were read from the same
 run, with the tone gain 11.8 to 13.2 dB and the idle output below 0.003 mV
 peak to peak.
+
+11 Drawn core
+=============
+
+``layout/lna_core.tcl`` draws the core in Magic from the kit's device
+generators, 103.27 x 88.43 um (9132 um2). MT is one row of 30 units with MR
+at its centre and dummies at both ends, ST is one row of 24 units with SR at
+its centre and dummies, and MC sits beside MT. The first drawing routed out
+and the cascode node through shared channels. That left 36 fF between them
+and 73 fF between src and the cascode node, which cost mu near 6 GHz (note
+9). MC now takes its source strips up to a cas bus and its drain strips down
+to an m3 bus that leaves on m4, and the cascode node is strapped only at the
+top of the MT and ST strips. The next table holds the wiring capacitance of
+``signoff extract signoff/lna_core.toml`` (summed by ``tools/wiring_pairs.py``)
+before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net pair
+     - First drawing (fF)
+     - Now (fF)
+   * - out to cas
+     - 35.8
+     - 6.9
+   * - src to cas
+     - 73.1
+     - 29.7
+   * - rfin to cas
+     - 13.6
+     - 12.4
+   * - rfin to src
+     - 14.0
+     - 13.3
+   * - cas, every pair
+     - 146.2
+     - 65.0
+
+About 24 fF of the src to cas figure lies in the local interconnect of the
+interleaved MT and ST units and cannot be routed away. The extraction is of
+capacitance only, so the resistance of the cas strips (near 10 ohm by hand,
+mostly local interconnect) and of the src straps is not simulated.
+
+On the extracted core the improvement over code 0 at tt is 7.96 dB against
+8.17 dB on the schematic (bench ``mgtr``, 2026-12-23), and 7.2 to 7.9 dB at
+the other corners.

@@ -103,7 +103,8 @@ A run named "pending" does not exist yet and stands in ``signoff/pending``.
 
 The first circuit was read as netlists and run at tt on the schematic, and
 the revised plan was then read against those runs. The table below holds
-cases V1 to V9 in the same form.
+cases V1 to V9 in the same form, and cases E1 and E2 found on the drawn
+core.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +191,20 @@ cases V1 to V9 in the same form.
        ss_hot and ff_cold. Attempts are recorded in the design notes.
      - Bench ``mgtr`` at every corner (design notes), rows
        ``mgtr_improvement`` and ``model_agreement`` (pending)
+   * - E1
+     - On the extracted core mu fell to 0.9998 near 6 GHz at ss_hot, from
+       36 fF of wiring between out and the cascode node across MC, and to
+       0.9999 near 10 GHz at ss with low R and C, where both ports are
+       nearly lossless.
+     - major
+     - out and cas rewired apart (6.9 fF), and 3 ohm of poly in series at
+       rfout. The lowest mu is now near 1.009 at 0.1 GHz at every corner.
+     - Row ``stability`` at every corner and at the added corner
+       ``ss_hot_low_rc``, ``make crossings``
+   * - E2
+     - With Cex reduced to a 20 fF trim, Cex returned to vss moves S11 only
+       from -13.9 to -13.7 dB, so that planted fault can no longer fail
+       ``s11``.
+     - minor
+     - None yet. The fault must take another form.
+     - ``signoff/pending`` (``fault_cex_to_vss``)
