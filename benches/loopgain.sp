@@ -2,15 +2,14 @@
 * ----------------------------------------------------------------------------
 * loopgain.sp   phase margin of the SR follower loop
 * ----------------------------------------------------------------------------
-.include ../spice/coil.spice
-.include ../spice/mgtr_pair.spice
-.include ../spice/bias_main.spice
-.include ../spice/bias_aux.spice
+* Run by gavlna/loopgain.py, which puts the models and the simulated cells
+* ahead of this text, with lna_core rewritten as lna_core_open. The loop is
+* opened inside the core's own netlist, so the extracted core is measured.
 
 .param code = 8
 
 * ============================================================================
-* Bias blocks at their operating point
+* Core at its operating point
 * ============================================================================
 vsup    vdd    0      {vdd}
 iref    vdd    iref   100u
@@ -19,10 +18,8 @@ vcode2  code2  0      {vdd*(floor(code/4) - 2*floor(code/8))}
 vcode1  code1  0      {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode0  code0  0      {vdd*(code - 2*floor(code/2))}
 
-xmain   iref vbmt 0                                bias_main
-xaux    vbmt vbst code3 code2 code1 code0 srtop srfol vdd 0  bias_aux
-xmatch  rfin gst src vbmt vbst vdd 0               input_match
-xpair   rfin gst src out vdd 0                     mgtr_pair
+xcore   rfin gst src out iref vbmt vbst code3 code2 code1 code0 srtop srfol vdd 0  lna_core_open
+xmatch  rfin gst src vbmt vbst vdd 0                                           input_match
 vout    vdd  out  0
 
 * ============================================================================

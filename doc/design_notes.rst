@@ -299,13 +299,14 @@ improvement at tt is 8.1 dB.
 8 SR follower loop
 ==================
 
-The loop through SR, its cascode and the follower is closed at srtop, and
-bench ``loopgain`` opens it at the follower gate with a Middlebrook double
-injection, so the DC point stays that of the closed loop. The bias blocks,
-``input_match`` and ``mgtr_pair`` are in place, so vbst carries its real
-load. The compensation capacitor on srtop (0.8 pF) sets the dominant pole.
-The next table holds the phase margin and unity-gain frequency at codes 1,
-8 and 15.
+The loop through SR, its cascode and the follower is closed at srtop. Bench
+``loopgain`` (``gavlna/loopgain.py``) takes the core as signoff simulates it,
+extracted or schematic, and opens the loop at the follower gate with a
+Middlebrook double injection, so the DC point stays that of the closed loop.
+``input_match`` is in place, so vbst carries its real load. The compensation
+capacitor on srtop (0.8 pF) sets the dominant pole. The next table holds the
+phase margin and unity-gain frequency at codes 1, 8 and 15 on the extracted
+core (run of 2026-12-23, final sizes).
 
 .. list-table::
    :header-rows: 1
@@ -315,43 +316,51 @@ The next table holds the phase margin and unity-gain frequency at codes 1,
      - ss_cold
      - ss_hot
      - ff_cold
+     - ss_hot_low_rc
    * - Phase margin, code 1 (deg)
-     - 88.1
-     - 88.7
-     - 87.7
-     - 91.3
+     - 86.5
+     - 86.8
+     - 86.1
+     - 90.0
+     - 84.4
    * - Phase margin, code 8 (deg)
-     - 87.9
-     - 89.4
-     - 88.0
-     - 88.6
+     - 82.6
+     - 84.4
+     - 83.3
+     - 84.0
+     - 82.2
    * - Phase margin, code 15 (deg)
-     - 87.4
-     - 90.9
-     - 87.8
-     - 87.4
+     - 79.7
+     - 82.7
+     - 80.6
+     - 79.6
+     - 79.8
    * - Unity gain, code 1 (MHz)
-     - 3.3
-     - 2.8
-     - 2.1
-     - 4.6
+     - 2.7
+     - 2.4
+     - 1.8
+     - 3.9
+     - 2.0
    * - Unity gain, code 8 (MHz)
-     - 17.9
-     - 16.8
-     - 13.0
-     - 26.1
+     - 15.3
+     - 14.2
+     - 10.8
+     - 21.1
+     - 12.3
    * - Unity gain, code 15 (MHz)
-     - 29.0
-     - 27.5
-     - 21.9
-     - 45.0
+     - 24.8
+     - 23.5
+     - 18.2
+     - 35.7
+     - 20.6
 
-The unity-gain frequency follows the SR transconductance, and the phase
-margin moves by less than 1 degree between codes 1 and 15 at tt. Scratch
-runs over every code from 1 to 15 at tt and ss_cold found the margin
-monotonic in code, so codes 1 and 15 bound it. At tt, a break made of 1 MH
-from srtop to srfol and 1 F from srfol to an AC source agreed with the probe
-within 0.1 degree and 1 % in frequency.
+The unity-gain frequency follows the SR transconductance. The schematic of
+the same sizes gives 85.8 degrees at code 15 at tt, so the wiring of the
+drawn core costs about 6 degrees there. Scratch runs over every code from 1
+to 15 at tt and ss_cold, on the first sizes, found the margin monotonic in
+code, so codes 1 and 15 bound it. At tt, a break made of 1 MH from srtop to
+srfol and 1 F from srfol to an AC source agreed with the probe within
+0.1 degree and 1 % in frequency, also on the first sizes.
 
 9 Stability of the extracted core
 =================================

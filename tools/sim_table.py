@@ -5,6 +5,7 @@
 import csv
 import glob
 import os
+import re
 import sys
 import tomllib
 
@@ -29,31 +30,39 @@ def limit(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
-def core_netlist(values):
-    """Which netlist of the core the runs beside values.csv simulated."""
+def core_netlist(values, bench):
+    """Which netlist of the core one bench's runs simulated, from their cells.spice."""
     kinds = set()
-    for path in glob.glob(os.path.join(os.path.dirname(values), "*", "*", "cells.spice")):
-        with open(path) as handle:
-            kinds.add("extracted" if "* lna_core, extracted by Magic" in handle.read() else "schematic")
+    for folder in glob.glob(os.path.join(os.path.dirname(values), bench, "*")):
+        text = ""
+        for name in ("cells.spice", "run.sp"):
+            if os.path.isfile(os.path.join(folder, name)):
+                with open(os.path.join(folder, name)) as handle:
+                    text += handle.read()
+        if "* lna_core, extracted by Magic" in text:
+            kinds.add("extracted")
+        elif re.search(r"(?im)^\.subckt (lna_core|mgtr_pair|bias_main|bias_aux)\b", text):
+            kinds.add("schematic")
     if len(kinds) != 1:
-        raise SystemExit(f"error: the runs beside {values} mix netlists of the core {sorted(kinds)}")
+        raise SystemExit(f"error: the runs of {bench} beside {values} hold {sorted(kinds) or 'no core'}")
     return kinds.pop()
 
 
 def main(config, values):
     rows = rows_of(config)
-    print(f"lna_core: {core_netlist(values)}; the other blocks are schematics")
     with open(values) as handle:
         found = list(csv.DictReader(handle))
     if not found:
         raise SystemExit(f"error: {values} holds no figures")
-    print(f"{'row':<24}{'where':<16}{'value':>10}  {'unit':<5}limit")
+    print("The core is the extracted layout or the schematic as each bench ran it;")
+    print("every other block is a schematic.")
+    print(f"{'row':<24}{'where':<16}{'value':>10}  {'unit':<5}{'limit':<18}core")
     for entry in found:
         row = rows.get(entry["row"])
         if row is None:
             raise SystemExit(f"error: row {entry['row']} is not in {config}")
         print(f"{entry['row']:<24}{entry['where']:<16}{float(entry['value']):>10.5g}  "
-              f"{entry['unit']:<5}{limit(row)}")
+              f"{entry['unit']:<5}{limit(row):<18}{core_netlist(values, row['figure'].split('.')[0])}")
 
 
 if __name__ == "__main__":
