@@ -21,6 +21,12 @@ RUN = "build/signoff/gavlna/spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
+def netlist(folder):
+    """Which netlist of the core a run simulated, read from its cells.spice."""
+    with open(os.path.join(folder, "cells.spice")) as handle:
+        return "extracted core" if "* lna_core, extracted by Magic" in handle.read() else "schematic"
+
+
 def sparams(path):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
@@ -30,7 +36,7 @@ def sparams(path):
     axis.axvspan(902, 928, color="0.9")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("S21 solid, S11 dashed (dB)")
-    axis.set_title("gavlna S-parameters, schematic, code 8")
+    axis.set_title(f"gavlna S-parameters, {netlist(os.path.join(RUN, 'ac', 'tt'))}, code 8, signoff run")
     axis.grid(True, alpha=0.4)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
@@ -50,7 +56,8 @@ def twotone(path):
     axis.set_ylim(-140, 0)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("power into 50 ohm (dBm)")
-    axis.set_title("gavlna two-tone output at tt, -25 dBm per tone, schematic")
+    axis.set_title(f"gavlna two-tone output at tt, -25 dBm per tone, "
+                   f"{netlist(os.path.join(RUN, 'twotone', 'tt'))}, signoff run", fontsize=9)
     axis.grid(True, alpha=0.4)
     figure.tight_layout()
     figure.savefig(path)
