@@ -383,8 +383,7 @@ places, because four places rounded 0.99998 up to 1.0000.
 loopgain on the extracted core at four crossings of the specification's
 ranges. The crossing ss_hot_low_rc (ss, 1.62 V, 85 C, low R and C) is also a
 sign-off corner of ``gavlna.toml``, because it gave the lowest mu and S11.
-The next table holds the run of 2026-12-23 after the output resistor was
-added.
+The next table holds the final run of 2026-12-23, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -395,42 +394,41 @@ added.
      - ss_hot_low_rc
      - ff_cold_high_rc
    * - S21 (dB)
-     - 12.16
-     - 13.15
-     - 11.80
-     - 13.21
+     - 12.12
+     - 13.09
+     - 11.74
+     - 13.18
    * - Worst S11 (dB)
-     - -11.0
-     - -12.7
-     - -10.4
-     - -14.4
+     - -11.1
+     - -12.8
+     - -10.5
+     - -14.6
    * - Lowest mu
      - 1.0088
      - 1.0100
      - 1.0097
      - 1.0091
    * - IIP3 at code 8 (dBm)
-     - 6.76
-     - 7.49
-     - 7.20
-     - 9.06
+     - 6.92
+     - 7.60
+     - 7.35
+     - 8.90
    * - IIP3 over code 0 (dB)
-     - 4.90
-     - 5.97
-     - 6.05
-     - 6.24
+     - 5.04
+     - 6.16
+     - 6.21
+     - 6.03
    * - SR loop phase margin, lowest of codes 1, 8, 15 (deg)
-     - 86.8
-     - 87.1
-     - 85.4
-     - 86.7
+     - 81.1
+     - 81.7
+     - 79.8
+     - 80.7
 
 Every row of the specification that holds at every corner is met at the
 crossings. The improvement over code 0 is specified at tt only, and it is
-lowest at ff with 1.62 V and 85 C (4.9 dB), where the null has moved away
-from code 8. The SR loop and the start-up transient were read from the same
-run, with the tone gain 11.8 to 13.2 dB and the idle output below 0.003 mV
-peak to peak.
+lowest at ff with 1.62 V and 85 C (5.0 dB), where the null has moved away
+from code 8. The start-up transient was read from the same run, with the
+tone gain 11.8 to 13.2 dB and the idle output below 0.003 mV peak to peak.
 
 11 Drawn core
 =============

@@ -132,7 +132,7 @@ core.
        extraction and mismatch each take most of the margin.
      - major
      - The margin of V1, and rows of 20 fixed-seed mismatch samples on the
-       transistors.
+       transistors. On the extracted core the samples give 7.47 to 8.12 dB.
      - Rows ``mismatch_iip3`` and ``mismatch_improvement`` (bench ``mgtr``),
        ``mgtr_improvement`` on the extracted core
    * - V3

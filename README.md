@@ -4,23 +4,23 @@ gavlna is a 902 to 928 MHz cascode low-noise amplifier IP on SKY130 for a sub-GH
 
 ## 1 Block diagram
 
-The amplifier is drawn below. Lg and the input DC block are board parts, and Ls, the trap coil and Ld are lumped coils outside the drawn core.
+The amplifier is drawn below. Lg and the input DC block are board parts, and Ls, the trap coil and Ld are lumped coils. The drawn core lna_core holds the MGTR pair, the cascode and both bias blocks. The input capacitors, ESD, coils, tank and supply decap stay schematic blocks at the top level.
 
 ```
               board           |                         chip
-                              |
- 50 ohm --||-- Lg 20 nH ------+-- rfin ---+------------ MT gate (30 x 9.8/0.7)
-        12 pF  (Q 30)         |   ESD     |  Cex 20 fF to src
+                              |              +------ lna_core (drawn) -------------------+
+ 50 ohm --||-- Lg 20 nH ------+-- rfin ---+--|--------- MT gate (30 x 9.8/0.7)          |
+        12 pF  (Q 30)         |   ESD     |  |  Cex 20 fF to src                         |
                               |           +--|| Cc 6.4 pF -- gst -- ST gate (24 x 12.8/0.15)
-                              |           |                          |
- iref 100 uA ----------------> bias_main --- vbmt --10k--> rfin      |
- code3..0 ------------------->  bias_aux  --- vbst --19k--> gst      |
-                              |                                      |
-                              |  MT, ST drains -- cas -- MC (gate on vdd) -- out
+                              |              |                                           |
+ iref 100 uA ---------------->|-- bias_main (MR at the MT centre) -- vbmt --10k--> rfin  |
+ code3..0 ------------------->|-- bias_aux (SR at the ST centre)  -- vbst --19k--> gst   |
+                              |              |  MT, ST drains -- cas -- MC x 32 (gate on vdd) -- out
+                              |              +-------------------------------------------+
                               |  common source -- src -- Ls 2.6 nH to vss
                               |                     +-- 13.9 ohm + 3 nH + 2.52 pF to vss (2f trap)
-                              |  out -- Ld 15 nH to vdd, C1/C2 tap, 9.1 pF DC block -- rfout
-                              |  vdd -- 304 pF damped MOS decap
+                              |  out -- Ld 15 nH to vdd, C1/C2 tap, 9.1 pF DC block, 3 ohm -- rfout
+                              |  vdd -- 304 pF damped MOS decap (outside the core)
 ```
 
 ## 2 Pins
@@ -37,49 +37,63 @@ The pins of the IP are listed in the next table.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/gavlna.toml --only spec` on 2026-12-23, on the schematic (no layout is extracted yet), at the default code 8. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C).
+The figures below come from `signoff run signoff/gavlna.toml` on 2026-12-23, at the default code 8. Every bench that carries a row ran the extracted core (capacitance only, from `signoff/lna_core.toml`), with every other block as its schematic. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 85 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C) and the crossing ss_hot_low_rc (ss, 1.62 V, 85 C, low R and C), which the project signs off as well.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| IIP3, 900 and 920 MHz at -25 dBm per tone (dBm) | -6 or more | 10.5 | 9.7 | 8.7 | 9.7 |
-| IIP3 over code 0, secondary off (dB) | 6 or more, tt | 8.2 | | | |
-| Gain S21 at 915 MHz (dB) | 10 or more | 13.0 | 13.1 | 11.9 | 13.9 |
-| Worst S11, 902 to 928 MHz (dB) | -7 or less | -13.9 | -15.8 | -12.5 | -15.2 |
-| NF at 915 MHz, 290 K source (dB) | 4.5 or less | 2.67 | 2.14 | 3.46 | 1.89 |
-| Lowest mu, 0.1 to 10 GHz | 1 or more | 1.0013 | 1.0010 | 1.0009 | 1.0018 |
-| Lowest input resistance, 0.9 to 2 GHz (ohm) | 0 or more | 10.3 | 11.6 | 12.3 | 8.0 |
-| rfout peak to peak when idle (mV) | 1 or less | 0.0007 | 0.0014 | 0.0017 | 0.0001 |
-| Tone gain after start-up, transient (dB) | 10 or more | 13.1 | 13.1 | 11.9 | 13.9 |
-| Idle supply power (mW) | 12 or less, tt | 5.63 | | | |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_low_rc |
+|---|---|---|---|---|---|---|
+| IIP3, 900 and 920 MHz at -25 dBm per tone (dBm) | -6 or more | 10.37 | 9.25 | 8.78 | 10.03 | 7.35 |
+| IIP3 over code 0, secondary off (dB) | 6 or more, tt | 7.96 | | | | |
+| Gain S21 at 915 MHz (dB) | 10 or more | 12.64 | 12.83 | 11.52 | 13.47 | 11.74 |
+| Worst S11, 902 to 928 MHz (dB) | -7 or less | -12.1 | -13.7 | -11.0 | -13.1 | -10.5 |
+| NF at 915 MHz, 290 K source (dB) | 4.5 or less | 2.79 | 2.23 | 3.59 | 1.99 | 3.50 |
+| Lowest mu, 0.1 to 10 GHz | 1 or more | 1.0091 | 1.0095 | 1.0094 | 1.0095 | 1.0097 |
+| Lowest input resistance, 0.9 to 2 GHz (ohm) | 0 or more | 10.2 | 11.4 | 12.0 | 8.0 | 9.0 |
+| rfout peak to peak when idle (mV) | 1 or less | 0.0007 | 0.0013 | 0.0017 | 0.0001 | 0.0001 |
+| Tone gain after start-up, transient (dB) | 10 or more | 12.66 | 12.80 | 11.56 | 13.48 | 11.76 |
+| Idle supply power (mW) | 12 or less, tt | 5.63 | | | | |
+| SR loop phase margin, lowest of codes 1, 8, 15 (deg) | 60 or more | 79.7 | 82.7 | 80.6 | 79.6 | 79.8 |
 
-The S-parameters at the four corners and the two-tone output spectrum at tt come from the same run, drawn by `make plots` (schematic).
+In 20 fixed-seed mismatch samples at tt in the same run, IIP3 at code 8 is 9.69 to 10.47 dBm and the improvement over code 0 is 7.47 to 8.12 dB (rows mismatch_iip3 and mismatch_improvement, at least -6 dBm and 6 dB). IIP3 with code 0 is 2.41 dBm at tt. The stretch goal of 0 dBm IIP3 at tt is met. On the schematic of the same sizes the improvement at tt is 8.17 dB.
+
+The drawn core is 103.27 x 88.43 um (9132 um2). `signoff run signoff/lna_core.toml` passes DRC (KLayout deck and Magic full rules) and LVS, holds the pair current at 3.09 to 3.26 mA over the corners, and catches its planted layout fault, a replica MR drawn as two full units.
+
+![The drawn core](doc/lna_core_layout.png)
+
+The S-parameters at the four corners and the two-tone spectrum at tt come from the same run (`make plots`, extracted core). IIP3 against code and against input power at tt comes from `make linearity` (extracted core).
 
 ![S21 and S11 at the four corners](doc/sparams.png)
 
 ![Two-tone output at tt](doc/twotone.png)
 
-IIP3 with code 0 is 2.3 dBm at tt in the same run. The stretch goal of 0 dBm IIP3 at tt is met on the schematic. The rows model_agreement and mismatch_yield are not built yet and stand in `signoff/pending`, which also lists the drawn core, the planted faults and the other open parts.
+![IIP3 against code and input power](doc/linearity.png)
+
+Two rows of the specification are not built yet and stand in `signoff/pending`: model_agreement and mismatch_yield, which need the Volterra model of the degenerated stage. The pending list also holds the two circuit faults, the Gilbert mixer that follows, and a note that the planted fault of Cex returned to vss no longer moves S11 enough since Cex became a 20 fF trim. `signoff run` ends SIGNOFF OPEN for gavlna.toml, because those rows fail as pending, and SIGNOFF PASS for lna_core.toml.
 
 ## 4 Use
 
-Two commands serve the design.
+The make targets are listed in the next table.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the main benches at tt through `signoff sim` and prints one table |
+| `make sim` | runs the main benches at tt in one `signoff sim` call across the cores, and prints each row beside its limit |
 | `make layout` | draws the core with Magic into build/gds/lna_core.gds |
 | `make check` | runs the pytest tests, draws the core, then runs `signoff run` on each configuration in `signoff/` |
+| `make linearity` | IIP3 against code 0 to 15 and against input power from -35 to -20 dBm per tone at tt, and doc/linearity.png |
+| `make crossings` | the short benches at four crossings of the corners (signoff/crossings/crossings.toml), outside CI |
+| `make sweeps` | DC sweeps of MT and ST about their operating points at each corner |
+| `make plots`, `make picture` | datasheet plots from the last `signoff run`, and the picture of the drawn core |
 
-`make sweeps` prints the DC sweeps of MT and ST at each corner, and `make plots` draws the plots from the last `signoff run`. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The Python package `gavlna/` holds the measurements that the benches' post scripts run (two-tone IIP3, S-parameter figures and noise figure), and needs numpy. CI runs `.ci/run`, which installs the Python packages in `requirements.txt` and calls `make check`.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The Python package `gavlna/` holds the measurements that the benches run (two-tone IIP3, S-parameter figures, noise figure and the SR loop gain), and needs numpy. CI runs `.ci/run`, which installs the Python packages in `requirements.txt` and calls `make check`.
 
 ## 5 Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: gavlna, lna_core, mgtr_pair, bias_main, bias_aux, supply_decap, input_match, tank, coil |
-| benches/ | ngspice decks (twotone, mgtr, ac, noise, stability, transient, dc_sweep, loopgain) and the board around the IP |
+| benches/ | ngspice decks (twotone, mgtr, ac, noise, stability, transient, loopgain, dc_sweep, core_current) and the board around the IP |
 | gavlna/ | measurement code for the benches |
+| tools/ | tables, plots and the wiring summary of the extracted core |
 | layout/ | Magic script that draws lna_core from the kit's device generators |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table, design notes and the picture of the drawn core |
-| tests/ | pytest tests of the measurements, with their cases |
+| tests/ | pytest tests of the measurements, with their cases, and the planted faults in tests/faults/ |
