@@ -11,12 +11,12 @@ xdecap  vdd vss                                                          supply_
 * ============================================================================
 * Estimated wire loads
 * ============================================================================
-* Plain capacitors, because they stand for routing and pad metal, not for
-* drawn devices. They go once the core is extracted.
+* Plain capacitors for the pad and the routes between the drawn core and
+* the parts outside it. Wiring inside the core comes from its extraction.
 cpad    rfin   vss  250f   $ RF pad, 60 um square on metal 5, and its ESD strap
-cwgate  rfin   vss  30f    $ 150 um of route to the MT gate array
-cwgst   gst    vss  10f    $ route to the ST gate
-cwsrc   src    vss  40f    $ common source strap to the Ls and trap pads
-cwout   out    vss  40f    $ cascode drain to the Ld pad
-cwvdd   vdd    vss  60f    $ supply ring
+cwgate  rfin   vss  30f    $ 150 um from the pad to the core edge
+cwgst   gst    vss  10f    $ from Cc to the core edge
+cwsrc   src    vss  40f    $ common source strap from the core to the Ls and trap pads
+cwout   out    vss  40f    $ cascode drain from the core to the Ld pad
+cwvdd   vdd    vss  60f    $ supply ring around the core and the decap
 .ends gavlna
