@@ -6,8 +6,8 @@
 gavlna design notes
 ===================
 
-Every figure here is from the schematic, simulated in ngspice 45 at tt unless
-a corner is named. The runs are ``signoff sim signoff/gavlna.toml BENCH``
+Every figure here is from the schematic, simulated in ngspice 45 at tt, unless
+a corner or the extracted core is named. The runs are ``signoff sim signoff/gavlna.toml BENCH``
 and scratch copies of its decks, except where another command is given.
 
 1 DC sweeps of MT and ST
@@ -69,11 +69,11 @@ input network (transistors left out). The next table holds the record of
      - 13.5
      - 14.6
      - 14.2
-   * - Same, 4.4 nH coil and no trap (ohm)
-     - 50.7
-     - 50.7
-     - 50.7
-     - 50.7
+   * - Same, 3.5 nH coil and no trap (ohm)
+     - 40.3
+     - 40.3
+     - 40.3
+     - 40.3
    * - Source impedance at 20 MHz, with trap (ohm)
      - 1.53
      - 1.53
@@ -85,10 +85,10 @@ input network (transistors left out). The next table holds the record of
      - 0.031
      - 0.124
    * - Same, no trap (A/V3)
-     - 0.203
-     - 0.330
-     - 0.109
-     - 0.443
+     - 0.162
+     - 0.263
+     - 0.087
+     - 0.352
    * - Budget, a quarter of abs(a3 of MT) (A/V3)
      - 0.010
      - 0.014
@@ -104,7 +104,7 @@ MT at 0.7 um and ST at a lower density (note 7) it carries 184 uA.
 The static sum of a3 is positive at code 8, so by the sweeps alone ST
 over-cancels. The two-tone run puts the best IIP3 at code 8 all the same
 (note 3), because the drain-side and source-side gm2 terms shift the null.
-The trap cuts the 2f residual by a factor of four, but it stays above its
+The trap cuts the 2f residual by a factor of three, but it stays above its
 budget of a quarter of a3 of MT at every corner. This is one input that the
 Volterra model must carry.
 
