@@ -220,6 +220,17 @@ proc dummy {name gate_channel channel} {
     ring $name $channel vss
 }
 
+# Matched row: dummy, half the units, the replica, the other half, dummy
+proc matched_row {unit replica replica_nf w l count top cover} {
+    global x0 gap dummy_nf
+    set left [expr {$count / 2}]
+    set x [fet ${unit}_dummy_left nfet_01v8 $w $l $dummy_nf $x0 $top]
+    set x [fet ${unit}_left nfet_01v8 $w $l $left [expr {$x + $gap}] $top $cover]
+    set x [fet $replica nfet_01v8 $w $l $replica_nf [expr {$x + $gap}] $top]
+    set x [fet ${unit}_right nfet_01v8 $w $l [expr {$count - $left}] [expr {$x + $gap}] $top $cover]
+    return [fet ${unit}_dummy_right nfet_01v8 $w $l $dummy_nf [expr {$x + $gap}] $top]
+}
+
 # ============================================================================
 # Cell and spacing
 # ============================================================================
@@ -240,13 +251,7 @@ set x0          [expr {0.5 + [llength $trunk_nets] * 0.9 + 3.0}]
 set y [channel g1 0 {rfin iref vss vdd}]
 set top [expr {$y - 0.6}]
 set pair_cover {viadrn +60 viasrc -15}
-set mt_left [expr {$mt_count / 2}]
-set mt_right [expr {$mt_count - $mt_left}]
-set x [fet mt_dummy_left nfet_01v8 $mt_w $mt_l $dummy_nf $x0 $top]
-set x [fet mt_left nfet_01v8 $mt_w $mt_l $mt_left [expr {$x + $gap}] $top $pair_cover]
-set x [fet mr nfet_01v8 $mt_w $mt_l 1 [expr {$x + $gap}] $top]
-set x [fet mt_right nfet_01v8 $mt_w $mt_l $mt_right [expr {$x + $gap}] $top $pair_cover]
-set x [fet mt_dummy_right nfet_01v8 $mt_w $mt_l $dummy_nf [expr {$x + $gap}] $top]
+set x [matched_row mt mr 1 $mt_w $mt_l $mt_count $top $pair_cover]
 set track(r1,cas) $dev(mt_left,upper)
 set x [fet mc nfet_01v8 $mc_w $mc_l $mc_count [expr {$x + 2 * $gap}] [expr {$track(r1,cas) - 0.3}] \
           {viadrn -30 viasrc +30} 1]
@@ -289,13 +294,7 @@ ring mc c12 vss
 # Row 2: ST with SR at its centre
 # ============================================================================
 set top [expr {$y - 0.6}]
-set st_left [expr {$st_count / 2}]
-set st_right [expr {$st_count - $st_left}]
-set x [fet st_dummy_left nfet_01v8 $st_w $st_l $dummy_nf $x0 $top]
-set x [fet st_left nfet_01v8 $st_w $st_l $st_left [expr {$x + $gap}] $top $pair_cover]
-set x [fet sr nfet_01v8 $st_w $st_l 1 [expr {$x + $gap}] $top]
-set x [fet st_right nfet_01v8 $st_w $st_l $st_right [expr {$x + $gap}] $top $pair_cover]
-set x [fet st_dummy_right nfet_01v8 $st_w $st_l $dummy_nf [expr {$x + $gap}] $top]
+set x [matched_row st sr 1 $st_w $st_l $st_count $top $pair_cover]
 set track(r2,cas) $dev(st_left,upper)
 set y [channel c24 [expr {$dev(sr,bottom) - 0.6}] \
           {src srdrain vss code3 code2 code1 code0 vdd srtop pgate off}]
