@@ -215,9 +215,7 @@ proc alternate {nf even odd} {
 # Dummy: every terminal and the ring on vss
 proc dummy {name gate_channel channel} {
     global dev
-    strips $name $channel [alternate $dev($name,nf) vss vss]
-    gates $name $gate_channel vss
-    ring $name $channel vss
+    wire_unit $name $gate_channel $channel [alternate $dev($name,nf) vss vss] vss
 }
 
 # Matched row: dummy, half the units, the replica, the other half, dummy
@@ -229,6 +227,26 @@ proc matched_row {unit replica replica_nf w l count top cover} {
     set x [fet $replica nfet_01v8 $w $l $replica_nf [expr {$x + $gap}] $top]
     set x [fet ${unit}_right nfet_01v8 $w $l [expr {$count - $left}] [expr {$x + $gap}] $top $cover]
     return [fet ${unit}_dummy_right nfet_01v8 $w $l $dummy_nf [expr {$x + $gap}] $top]
+}
+
+# Matched row wiring: sources below, cas above, gates and ring
+proc wire_row {unit gate_channel channel cas_channel cas_track gate_net} {
+    global dev
+    dummy ${unit}_dummy_left $gate_channel $channel
+    dummy ${unit}_dummy_right $gate_channel $channel
+    foreach name [list ${unit}_left ${unit}_right] {
+        strips $name $channel [alternate $dev($name,nf) src -] $dev($name,lower)
+        strips $name $cas_channel [alternate $dev($name,nf) - cas] $cas_track
+        gates $name $gate_channel $gate_net
+        ring $name $channel vss
+    }
+}
+
+# One generated device: strips, gate and ring
+proc wire_unit {name gate_channel channel nets gate_net {ring_net vss}} {
+    strips $name $channel $nets
+    gates $name $gate_channel $gate_net
+    ring $name $channel $ring_net
 }
 
 # ============================================================================
@@ -259,17 +277,8 @@ set track(mc,out) [expr {$dev(mc,bottom) - 0.6}]
 set bottom [expr {min($dev(mt_left,bottom), $track(mc,out) - 0.3)}]
 set y [channel c12 [expr {$bottom - 0.6}] {src iref vss gst srgate}]
 
-dummy mt_dummy_left g1 c12
-dummy mt_dummy_right g1 c12
-foreach name {mt_left mt_right} {
-    strips $name c12 [alternate $dev($name,nf) src -] $dev($name,lower)
-    strips $name r1 [alternate $dev($name,nf) - cas] $track(r1,cas)
-    gates $name g1 rfin
-    ring $name c12 vss
-}
-strips mr c12 {iref vss}
-gates mr g1 iref
-ring mr c12 vss
+wire_row mt g1 c12 r1 $track(r1,cas) rfin
+wire_unit mr g1 c12 {iref vss} iref
 
 # MC drains down to the out bus on m2
 strips mc r1 [alternate $mc_count cas -] $dev(mc,upper)
@@ -299,17 +308,8 @@ set track(r2,cas) $dev(st_left,upper)
 set y [channel c24 [expr {$dev(sr,bottom) - 0.6}] \
           {src srdrain vss code3 code2 code1 code0 vdd srtop pgate off}]
 
-dummy st_dummy_left c12 c24
-dummy st_dummy_right c12 c24
-foreach name {st_left st_right} {
-    strips $name c24 [alternate $dev($name,nf) src -] $dev($name,lower)
-    strips $name r2 [alternate $dev($name,nf) - cas] $track(r2,cas)
-    gates $name c12 gst
-    ring $name c24 vss
-}
-strips sr c24 {srdrain vss}
-gates sr c12 srgate
-ring sr c24 vss
+wire_row st c12 c24 r2 $track(r2,cas) gst
+wire_unit sr c12 c24 {srdrain vss} srgate
 
 # ============================================================================
 # Row 3: code switches, SR loop, PMOS mirror and code-0 detect
@@ -334,28 +334,16 @@ set y [channel c43 [expr {$dev(fol,bottom) - 0.6}] \
           {leg0 leg1 leg2 leg3 pgate srdrain srtop srgate vdd vbst off vss vbmt}]
 
 foreach bit {0 1 2 3} {
-    strips sw$bit c43 [list leg$bit pgate]
-    gates sw$bit c24 code$bit
-    ring sw$bit c43 vss
+    wire_unit sw$bit c24 c43 [list leg$bit pgate] code$bit
 }
-strips cr c43 {srdrain srtop}
-gates cr c24 vdd
-ring cr c43 vss
-strips fol c43 {srgate vdd}
-gates fol c24 srtop
-ring fol c43 vss
+wire_unit cr c24 c43 {srdrain srtop} vdd
+wire_unit fol c24 c43 {srgate vdd} srtop
 
 # xpo, xpd1 and xpd2 in one diffusion
-strips mirror c43 {srtop vdd pgate vdd}
-gates mirror c24 pgate
-ring mirror c43 vdd
-strips nor_p c43 {vdd - - - off}
-gates nor_p c24 {code3 code2 code1 code0}
-ring nor_p c43 vdd
+wire_unit mirror c24 c43 {srtop vdd pgate vdd} pgate vdd
+wire_unit nor_p c24 c43 {vdd - - - off} {code3 code2 code1 code0} vdd
 foreach {name drain gate} $pulls {
-    strips $name c43 [list $drain vss]
-    gates $name c24 $gate
-    ring $name c43 vss
+    wire_unit $name c24 c43 [list $drain vss] $gate
 }
 
 # ============================================================================
@@ -366,16 +354,12 @@ foreach {name drain gate} $pulls {
 set top [expr {$y - 0.6}]
 fet legs_a nfet_01v8 $leg_w $leg_l 8 $x0 $top
 set y [channel c45 [expr {$dev(legs_a,bottom) - 0.6}] {leg0 leg1 leg2 leg3 vss vbmt}]
-strips legs_a c45 {leg0 vss leg3 vss leg2 vss leg3 vss leg1}
-gates legs_a c43 vbmt
-ring legs_a c45 vss
+wire_unit legs_a c43 c45 {leg0 vss leg3 vss leg2 vss leg3 vss leg1} vbmt
 
 set top [expr {$y - 0.6}]
 fet legs_b nfet_01v8 $leg_w $leg_l 8 $x0 $top
 set y [channel c5 [expr {$dev(legs_b,bottom) - 0.6}] {leg1 leg2 leg3 vss srgate}]
-strips legs_b c5 {leg1 vss leg3 vss leg2 vss leg3 vss srgate}
-gates legs_b c45 vbmt
-ring legs_b c5 vss
+wire_unit legs_b c45 c5 {leg1 vss leg3 vss leg2 vss leg3 vss srgate} vbmt
 
 # ============================================================================
 # Poly resistors
