@@ -23,7 +23,7 @@ all: sim
 # Design runs
 # ============================================================================
 # Main benches at typical, one table, mismatch rows left out
-sim:
+sim: build/gds/lna_core.gds
 	@mkdir -p build
 	@$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim \
 	    > build/sim.log 2>&1 || { cat build/sim.log; exit 1; }
@@ -39,7 +39,7 @@ sweeps:
 	done
 
 # IIP3 against code and against input power at typical, doc/linearity.png
-linearity:
+linearity: build/gds/lna_core.gds
 	@mkdir -p build
 	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at code=$(CODES) -j $(JOBS) --out build/linearity/code \
 	    > build/linearity.code.log 2>&1 || { cat build/linearity.code.log; exit 1; }
@@ -48,7 +48,7 @@ linearity:
 	@$(PYTHON) tools/linearity.py
 
 # Shortest benches of every block at the corner crossings
-crossings:
+crossings: build/gds/lna_core.gds
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/crossings/crossings.toml $(SHORT) --corner $(CROSSED) --samples 0 -j $(JOBS) \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; \
