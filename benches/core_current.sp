@@ -10,6 +10,7 @@
 * Code 8, with the gate feeds of input_match and the coil as a DC short
 vsup    vdd    0      {vdd}
 iref    vdd    iref   100u
+rirefpar vdd  iref   1meg
 vcode3  code3  0      {vdd}
 vcode2  code2  0      0
 vcode1  code1  0      0

@@ -13,6 +13,7 @@
 * ============================================================================
 vsup    vdd    0      {vdd}
 iref    vdd    iref   100u
+rirefpar vdd  iref   1meg
 vcode3  code3  0      {vdd*floor(code/8)}
 vcode2  code2  0      {vdd*(floor(code/4) - 2*floor(code/8))}
 vcode1  code1  0      {vdd*(floor(code/2) - 2*floor(code/4))}

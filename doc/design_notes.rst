@@ -365,7 +365,9 @@ srfol and 1 F from srfol to an AC source agreed with the probe within
 9 Stability of the extracted core
 =================================
 
-With the core extracted, mu fell just under 1 in two places. Near 6 GHz it
+With the core extracted, mu fell just under 1 in two places (bench
+``stability`` through ``signoff sim`` on 2026-12-23, extracted core, read
+to six places from its S-parameter file). Near 6 GHz it
 was 0.99981 at ss_hot, and removing the 36 fF of wiring between out and the
 cascode node alone restored it, because that capacitance lies across MC.
 Near 10 GHz it was 0.9999 at ss with low R and C (a crossing), where both
@@ -466,6 +468,12 @@ before and after.
    * - cas, every pair
      - 146.2
      - 65.0
+
+Two failures met while drawing are worth keeping. The kit's MIM generator
+clamps w and l to 30 um, so the 45 um bias capacitor is drawn with wmax and
+lmax raised. The first DRC run failed on metal 1 and via 1 spacing where the
+MT dummy strips and the ST dummy gate risers landed on one vss track, and
+same-net vias closer than 0.6 um are now merged on metal 1.
 
 About 24 fF of the src to cas figure lies in the local interconnect of the
 interleaved MT and ST units and cannot be routed away. The extraction is of
