@@ -14,8 +14,10 @@ CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 POWERS     := -35,-32.5,-30,-27.5,-25,-22.5,-20
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+comma      := ,
+space      := $(empty) $(empty)
 
-.PHONY: all sim sweeps linearity crossings plots layout picture test check clean
+.PHONY: all sim sweeps model linearity crossings plots layout picture test check clean
 
 all: sim
 
@@ -38,6 +40,13 @@ sweeps:
 	    grep -E '^dc_sweep' build/sweeps.$$corner.log; \
 	done
 
+# Volterra model beside the transistors at the four corners
+model: build/gds/lna_core.gds
+	@mkdir -p build
+	@$(SIGNOFF) sim $(CONFIG) model twotone ac noise --corner $(subst $(space),$(comma),$(CORNERS)) \
+	    --samples 0 -j $(JOBS) --out build/model > build/model.log 2>&1 || { cat build/model.log; exit 1; }
+	@$(PYTHON) tools/model_table.py build/model/spec $(subst $(space),$(comma),$(CORNERS))
+
 # IIP3 against code and against input power at typical, doc/linearity.png
 linearity: build/gds/lna_core.gds
 	@mkdir -p build
@@ -45,6 +54,8 @@ linearity: build/gds/lna_core.gds
 	    > build/linearity.code.log 2>&1 || { cat build/linearity.code.log; exit 1; }
 	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at pin=$(POWERS) -j $(JOBS) --out build/linearity/pin \
 	    > build/linearity.pin.log 2>&1 || { cat build/linearity.pin.log; exit 1; }
+	@$(SIGNOFF) sim $(CONFIG) model --corner tt --at code=$(CODES) -j $(JOBS) --out build/linearity/model \
+	    > build/linearity.model.log 2>&1 || { cat build/linearity.model.log; exit 1; }
 	@$(PYTHON) tools/linearity.py
 
 # Shortest benches of every block at the corner crossings
@@ -56,8 +67,11 @@ crossings: build/gds/lna_core.gds
 	    $(PYTHON) tools/sim_table.py signoff/crossings/crossings.toml build/crossings/spec/values.csv; \
 	    exit $$status
 
-# Datasheet plots from the last signoff run
+# Datasheet plots from the last signoff run, with NF across the band
 plots:
+	@mkdir -p build
+	@$(SIGNOFF) sim $(CONFIG) noise_band --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	    -j $(JOBS) --out build/noise_band > build/noise_band.log 2>&1 || { cat build/noise_band.log; exit 1; }
 	$(PYTHON) tools/plots.py
 
 # ============================================================================

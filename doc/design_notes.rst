@@ -483,3 +483,135 @@ mostly local interconnect) and of the src straps is not simulated.
 On the extracted core the improvement over code 0 at tt is 7.96 dB against
 8.17 dB on the schematic (bench ``mgtr``, 2026-12-23), and 7.2 to 7.9 dB at
 the other corners.
+
+12 Volterra model
+=================
+
+``gavlna/model.py`` builds the model of the degenerated stage from one deck,
+``benches/model.sp``, which it runs on the same netlist that the benches use
+(the extracted core at sign-off). The deck sweeps the pair about its bias in
+the amplifier itself, so a mismatch sample's own MR, SR and devices set the
+sweep, and takes the linear transfers of the amplifier on the 20 MHz grid of
+the two tones. The first model followed the plan. MT and ST were swept apart,
+combined as gn(MT) + k^n gn(ST), and fed back through the source impedance at
+2f and at the tone spacing. It put the null at code 2, as the transistors do
+only with the cascode node held, and missed by 5.6 dB at the default code.
+Each later attempt added one more dependence of the pair current, swept on a
+grid about the bias. The next table holds the model's worse-side IIP3 at tt
+(bench ``model`` with ``--at code=0,2,8``) against the two-tone transient of
+the same extracted netlist (``make linearity``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Code 0 (dBm)
+     - Code 2 (dBm)
+     - Code 8 (dBm)
+   * - Transistors, two-tone transient
+     - 2.41
+     - 5.83
+     - 10.37
+   * - Gates only, as planned
+     - 4.46
+     - 13.84
+     - 4.78
+   * - With the cascode node
+     - 3.86
+     - 13.19
+     - 7.50
+   * - With the gate charges of MT and ST
+     - 4.27
+     - 10.87
+     - 7.18
+   * - With the common source (body effect)
+     - 4.05
+     - 10.30
+     - 9.21
+   * - With the cascode MC, as built
+     - 3.00
+     - 7.55
+     - 11.96
+
+The common source swings about half as much as the MT gate at 900 MHz, in
+near quadrature, and through the body effect that turns part of the ST
+product out of phase with the MT product. That quadrature part is what no
+code can cancel, and it sets the plateau. The cascode node swings 1.15 times
+the gate, and MC's own nonlinearity against that swing and the drain swing
+moves the plateau to code 8. The gate charges change the result by less than
+0.5 dB. The model built this way has 1.59 dB of error at tt (limit 3 dB, aim
+1 dB), and 0.9 to 1.6 dB at the other corners (``make model``). It runs to
+fifth order, and at -25 dBm per tone it rises 0.5 dB over its third-order
+value where the transistors fall 0.6 dB. The drain swing of MC then nears
+the edge of its grid, and a polynomial of sixth degree cannot follow the
+approach to triode, so the aim of 1 dB is not met. Three fit degrees were
+tried on the same grids. Degree 5 gives 11.58 dBm, degree 6 11.96 dBm and
+degree 7 diverges, so the model keeps degree 6.
+
+Against code (``make linearity``) the model still peaks at code 5 with
+14.8 dBm, where the transistors give 9.1 dBm, so from codes 3 to 7 it is 2.6
+to 5.7 dB high. Outside that range it is within 1.6 dB. The cancellation
+there is deepest, and the terms that the model leaves out (the gate charges'
+dependence on the drain and source, the supply node of MC's gate and the
+seventh order) decide what is left.
+
+The model's S21 is within 0.22 dB of the ``ac`` bench at every corner. Its
+NF reads 1.0 to 1.7 dB below ``.noise``, because it takes the long-channel
+gamma of 2/3 and leaves out the tank coil, the gate feeds and MC.
+
+13 Planted circuit faults
+=========================
+
+Each circuit fault was chosen after computing its shift on a clean copy at
+tt with the extracted core (benches ``model``, ``twotone`` and ``ac``,
+2026-12-23). The next table holds the candidates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Model IIP3 (dBm)
+     - Transistor IIP3 (dBm)
+     - S11 (dB)
+     - Planted
+   * - None
+     - 11.96
+     - 10.37
+     - -12.14
+     - 
+   * - Code legs drawn at L = 0.5 um for 5 um
+     - 8.70
+     - 7.17
+     - -16.73
+     - no, 16.7 dB above the bar of -8 dBm
+   * - MT gate feed on vss for vbmt
+     - -22.18
+     - transient fails
+     - -4.86
+     - ``mt_feed_to_vss``, fails ``mismatch_yield``
+   * - Cex returned to vss
+     - 12.02
+     - 10.24
+     - -11.94
+     - no, Cex is a 20 fF trim
+   * - Cc returned to vss
+     - 2.17
+     - 1.57
+     - -12.89
+     - no, S11 improves
+   * - Ls entered as 0.26 nH
+     - 2.39
+     - 3.26
+     - -2.52
+     - ``ls_decade_low``, fails ``s11``
+
+As the review predicted for SR, a slip in the code mirror moves the model by
+a few dB while the design holds about 20 dB over the -8 dBm bar. Returning
+Cex to vss no longer reaches S11, since the MT gate alone sets the input Q,
+so the S11 fault is a slip in the value of Ls.
+
+The first faults check of ``mt_feed_to_vss`` counted no catch. With MT off,
+the fitted a1 of MT came out slightly negative in 8 of the 20 samples, the
+model's channel noise term went negative and its NF raised a math error, so
+those runs gave no value. The noise term now takes the magnitude of each
+a1, and the check catches the fault in all 20 samples.

@@ -36,23 +36,25 @@ A run named "pending" does not exist yet and stands in ``signoff/pending``.
      - major
      - Series LC trap from the common source to vss at 1.83 GHz, Ls retuned.
      - Row ``mgtr_improvement``; the source impedance of ``input_match`` at f,
-       2f and 20 MHz in ``design_notes.rst``; the model's printed residual
-       (pending)
+       2f and 20 MHz in ``design_notes.rst``; the residual that bench
+       ``model`` prints
    * - R3
      - Fifth-order terms at 36 mV per tone put a cubic-only model more than
        3 dB from the two-tone run near the default code.
      - major
      - The model evaluates the swept I(V) at the test amplitude up to fifth
        order, and the default code is chosen on the transient.
-     - Row ``model_agreement`` and a model test on a known quintic (pending)
+     - Row ``model_agreement`` (1.59 dB at tt, signoff run 2026-12-23) and
+       ``test_quintic_at_the_test_amplitude`` in ``tests/test_model.py``
    * - R4
      - A common-offset sweep ignores the Cc divider, so the model sees all of
        a3 of ST where the transistors see k^3 of it.
      - major
      - MT and ST are swept apart and combined as gn(MT) + k^n gn(ST), with k
        from an AC run.
-     - ``dc_sweep`` sweeps MT and ST apart; the known-divider model test and
-       ``model_agreement`` (pending)
+     - ``dc_sweep`` and ``model.sp`` sweep MT and ST apart;
+       ``test_divider_moves_the_cubic_term_by_k_cubed`` and row
+       ``model_agreement``
    * - R5
      - With 2 pF of decap the vdd bond wire resonates near 3.5 GHz with kilohms,
        so MC's source has negative conductance and mu cannot see it.
@@ -70,8 +72,11 @@ A run named "pending" does not exist yet and stands in ``signoff/pending``.
        margin to -8 dBm, so the fault cannot fail its row.
      - major
      - The model-moving fault is chosen by computing its shift on a clean
-       copy first.
-     - ``faults`` check (pending)
+       copy first (design notes, section 13). A code-leg slip moved the model
+       only from 12.0 to 8.7 dBm, and the MT gate feed on vss moves it to
+       -22.2 dBm.
+     - Fault ``mt_feed_to_vss`` on row ``mismatch_yield``, caught in the
+       ``faults`` check (signoff run 2026-12-23)
    * - R8
      - Start-up never exercised, code leg headroom, SR mismatch, the
        temperature law of weak-inversion a3, and MC drain to bulk at ff_cold.
@@ -142,7 +147,7 @@ core.
      - minor
      - The model works at the test amplitude to fifth order and reports both
        sides.
-     - ``make linearity``; row ``model_agreement`` (pending)
+     - ``make linearity`` (transistors and model); row ``model_agreement``
    * - V4
      - A source network that is inductive at f and near zero at 2f is
        capacitive between its resonances, and its input resistance goes
@@ -190,7 +195,8 @@ core.
        corner. MC stays at 32 units, since 60 units lost 2.3 to 3.3 dB at
        ss_hot and ff_cold. Attempts are recorded in the design notes.
      - Bench ``mgtr`` at every corner (design notes), rows
-       ``mgtr_improvement`` and ``model_agreement`` (pending)
+       ``mgtr_improvement`` and ``model_agreement``. The model carries the
+       cascode node, the common source and MC (design notes, section 12)
    * - E1
      - On the extracted core mu fell to 0.9998 near 6 GHz at ss_hot, from
        36 fF of wiring between out and the cascode node across MC, and to
@@ -206,5 +212,40 @@ core.
        from -13.9 to -13.7 dB, so that planted fault can no longer fail
        ``s11``.
      - minor
-     - None yet. The fault must take another form.
-     - ``signoff/pending`` (``fault_cex_to_vss``)
+     - The S11 fault is Ls entered a decade low (-2.5 dB). Cex to vss was
+       computed on a clean copy of the extracted design (-12.14 to
+       -11.94 dB) and is not planted.
+     - Fault ``ls_decade_low`` on row ``s11``, caught in the ``faults``
+       check (signoff run 2026-12-23)
+   * - M1
+     - The model of gates, k and source impedance alone put the null at
+       code 2 and was 5.6 dB from the transistors at code 8, because the
+       common source swings half as much as the gate in near quadrature and
+       reaches ST through the body effect, and the cascode node and MC add
+       their own terms.
+     - major
+     - The pair is swept on grids of gate, cascode node and common source,
+       MC on a grid of its source and drain, and the gate charges from C(V).
+       The attempts are in the design notes, section 12.
+     - Row ``model_agreement`` at tt, ``make model`` at four corners (0.9 to
+       1.6 dB), ``make linearity``
+   * - F1
+     - Planted: the far end of the MT gate feed on vss
+       (``tests/faults/mt_feed_to_vss.patch``). The model's IIP3 falls to
+       -22.2 dBm in every mismatch sample.
+     - planted
+     - None, a deliberate test bug applied to a copy.
+     - ``faults`` check, row ``mismatch_yield`` (signoff run 2026-12-23)
+   * - F2
+     - Planted: Ls entered as 0.26 nH (``tests/faults/ls_decade_low.patch``).
+       S11 moves to -2.5 dB.
+     - planted
+     - None, a deliberate test bug applied to a copy.
+     - ``faults`` check, row ``s11`` at every corner (signoff run 2026-12-23)
+   * - F3
+     - Planted: MR drawn as two full MT units
+       (``tests/faults/replica_two_units.patch``), which halves the mirror
+       ratio.
+     - planted
+     - None, a deliberate test bug applied to a copy.
+     - ``faults`` check of ``signoff/lna_core.toml``, item ``lvs``

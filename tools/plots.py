@@ -3,7 +3,8 @@
 # plots.py   datasheet plots from a signoff run's results
 # ----------------------------------------------------------------------------
 # Writes doc/sparams.png and doc/twotone.png from the run folders that
-# `signoff run signoff/gavlna.toml` leaves in build/signoff/gavlna/spec.
+# `signoff run signoff/gavlna.toml` leaves in build/signoff/gavlna/spec, and
+# doc/noise.png from the noise_band runs that `make plots` makes first.
 import math
 import os
 import sys
@@ -14,10 +15,12 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from gavlna.noise import noise_figure_db
 from gavlna.sparams import db, load_sparams
 from gavlna.spectrum import load_waveform
 
 RUN = "build/signoff/gavlna/spec"
+NOISE_RUN = "build/noise_band/spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
@@ -63,6 +66,27 @@ def twotone(path):
     figure.savefig(path)
 
 
+def noise(path):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        rows = np.loadtxt(os.path.join(NOISE_RUN, "noise_band", corner, "noise_band.dat"),
+                          skiprows=1, ndmin=2)
+        if rows.shape[1] != 3 or len(rows) != 41:
+            raise SystemExit(f"error: {corner}: noise_band.dat is not 41 rows of 3 columns")
+        axis.plot(rows[:, 0] / 1e6, [noise_figure_db(value) for value in rows[:, 1]], label=corner)
+    axis.axvspan(902, 928, color="0.9")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("NF (dB)")
+    axis.set_title(f"gavlna noise figure, "
+                   f"{netlist(os.path.join(NOISE_RUN, 'noise_band', 'tt'))}, code 8, make plots",
+                   fontsize=9)
+    axis.grid(True, alpha=0.4)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 if __name__ == "__main__":
+    noise("doc/noise.png")
     sparams("doc/sparams.png")
     twotone("doc/twotone.png")
