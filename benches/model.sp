@@ -21,8 +21,8 @@ rload   rfout      0        50
 * ============================================================================
 * Source impedance of the passive input network
 * ============================================================================
-* A copy of input_match on the same board parts, with no transistors. It is
-* placed last, so the mismatch draws of the amplifier above are unchanged.
+* A copy of input_match on the same board parts, with no transistors, for
+* the source impedance that the model prints beside its residual.
 xmatchp rfinp gstp srcp 0 0 vdd 0                 input_match
 xlgp    rfinp lgp   coil l={lg} q=30
 cblockp lgp   srcbp 12p

@@ -94,8 +94,6 @@ ff_cold on the extracted core (2026-12-23).
      - -0.3 V to vdd + 0.3 V
    * - MC drain (out) at -25 dBm per tone, ff_cold
      - 2.45 V peak, so drain to bulk exceeds 1.98 V at the crest
-   * - Junction temperature
-     - -40 to 85 C
 
 Note that the drain of MC rises above the supply by the tank swing, which
 reaches 0.5 V at -25 dBm per tone at ff_cold. A larger input drives the drain

@@ -12,7 +12,6 @@ gavlna design review
 The plan was reviewed by reading and hand calculation before any circuit
 existed, and a second reading added cases C1 and C2. The table below holds
 each failing case, its severity, the fix and the test or run that covers it.
-A run named "pending" does not exist yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -108,8 +107,9 @@ A run named "pending" does not exist yet and stands in ``signoff/pending``.
 
 The first circuit was read as netlists and run at tt on the schematic, and
 the revised plan was then read against those runs. The table below holds
-cases V1 to V9 in the same form, and cases E1 and E2 found on the drawn
-core.
+cases V1 to V9 in the same form, cases E1 and E2 found on the drawn core,
+case M1 found while building the model, and the planted faults F1 to F3
+with the check that catches each.
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,7 @@ The figures below come from `signoff run signoff/gavlna.toml` on 2026-12-23, at 
 |---|---|---|---|---|---|---|
 | IIP3, 900 and 920 MHz at -25 dBm per tone (dBm) | -6 or more | 10.37 | 9.25 | 8.78 | 10.03 | 7.35 |
 | IIP3 over code 0, secondary off (dB) | 6 or more, tt | 7.96 | | | | |
-| Gain S21 at 915 MHz (dB) | 10 or more | 12.64 | 12.83 | 11.52 | 13.47 | 11.74 |
+| Gain S21 at 915 MHz (dB) | 10 or more | 12.63 | 12.83 | 11.52 | 13.47 | 11.74 |
 | Worst S11, 902 to 928 MHz (dB) | -7 or less | -12.1 | -13.7 | -11.0 | -13.1 | -10.5 |
 | NF at 915 MHz, 290 K source (dB) | 4.5 or less | 2.79 | 2.23 | 3.59 | 1.99 | 3.50 |
 | Lowest mu, 0.1 to 10 GHz | 1 or more | 1.0091 | 1.0095 | 1.0094 | 1.0095 | 1.0097 |
