@@ -533,11 +533,11 @@ the same extracted netlist (``make linearity``).
      - 7.55
      - 11.96
 
-The common source swings about half as much as the MT gate at 900 MHz, in
-near quadrature, and through the body effect that turns part of the ST
+The common source swings about half as much as the MT gate at 900 MHz (bench
+``model`` at tt prints 0.54), in near quadrature, and through the body effect that turns part of the ST
 product out of phase with the MT product. That quadrature part is what no
 code can cancel, and it sets the plateau. The cascode node swings 1.15 times
-the gate, and MC's own nonlinearity against that swing and the drain swing
+the gate (same run), and MC's own nonlinearity against that swing and the drain swing
 moves the plateau to code 8. The gate charges change the result by less than
 0.5 dB. The model built this way has 1.59 dB of error at tt (limit 3 dB, aim
 1 dB), and 0.9 to 1.6 dB at the other corners (``make model``). It runs to
@@ -554,6 +554,18 @@ to 5.7 dB high. Outside that range it is within 1.6 dB. The cancellation
 there is deepest, and the terms that the model leaves out (the gate charges'
 dependence on the drain and source, the supply node of MC's gate and the
 seventh order) decide what is left.
+
+The deck holds the cascode node, the common source and the MC drain with
+sources behind 1 mohm only for its DC grids, and sets them back to 1 Tohm
+before its AC runs. Its other added sources are zero volts or open at the
+operating point. The transistor figure of the ``agreement`` bench comes from
+the unchanged two-tone deck.
+
+One bench failure of the model is worth keeping. A command bench gets a
+swept parameter (``--at code=0``) only in its header, ahead of the board's
+``.param code = 8``, so the first code sweep of the model printed the code 8
+figures at every code without an error. The model now repeats the header's
+values of the board's and the deck's parameters after their text.
 
 The model's S21 is within 0.22 dB of the ``ac`` bench at every corner. Its
 NF reads 1.0 to 1.7 dB below ``.noise``, because it takes the long-channel
