@@ -10,10 +10,10 @@ set mt_l       0.7
 set mt_count   30
 set st_w       12.8
 set st_l       0.15
-set st_count   24
-set mc_w       3.33
-set mc_l       0.15
-set mc_count   32
+set st_count   36
+set mc_w       10
+set mc_l       0.5
+set mc_count   80
 set leg_w      1
 set leg_l      5
 set mir_w      8
@@ -89,32 +89,35 @@ proc place {name device x top params} {
     return $dev($name,right)
 }
 
-# Every transistor has its gate contacts on top and a tap ring in li. The
-# offsets of the diffusion centre and of the contact row from the cell centre
-# are those that the kit's generator draws with topc 1 and botc 0, and mirror
-# with flip 1. Extra arguments go to the generator (viadrn covers the even
-# strips, viasrc the odd ones).
-proc fet {name device w l nf x top {extra {}} {flip 0}} {
+# Every transistor has a tap ring in li and its gate contacts on top, at the
+# bottom or at both ends. A single contact row shifts the diffusion away from
+# it by the offset that the kit's generator draws. Extra arguments go to the
+# generator (viadrn covers the even strips, viasrc the odd ones).
+proc fet {name device w l nf x top {extra {}} {contacts top}} {
     global dev
-    set params [list w $w l $l nf $nf guard 1 topc [expr {!$flip}] botc $flip viagl 100 {*}$extra]
+    set topc [expr {$contacts ne "bottom"}]
+    set botc [expr {$contacts ne "top"}]
+    set params [list w $w l $l nf $nf guard 1 topc $topc botc $botc viagl 100 {*}$extra]
     set drawn_l $l
     if {$nf > 1 && $l < 0.33} {
-        # Short fingers are spread to the width of a poly contact, so that all
-        # contacts fit on one side instead of alternating top and bottom.
+        # Short fingers are spread to the width of a poly contact, so that
+        # every finger has its own contact at each contacted end instead of
+        # alternating top and bottom.
         lappend params min_effl 0.33 min_allc 0
         set drawn_l 0.33
     }
     set right [place $name $device $x $top $params]
-    set pmos [string match pfet* $device]
-    set dev($name,nf)    $nf
-    set dev($name,l)     $l
-    set dev($name,pitch) [expr {$drawn_l + 0.29}]
-    set side [expr {$flip ? -1 : 1}]
-    set dev($name,w)     $w
-    set dev($name,diff)  [expr {$dev($name,cy) - $side * ($pmos ? 0.18 : 0.155)}]
-    set dev($name,pad)   [expr {$dev($name,diff) + $side * ($w / 2.0 + ($pmos ? 0.32 : 0.275))}]
-    set dev($name,lower) [expr {$dev($name,diff) - $w / 2.0 + 0.35}]
-    set dev($name,upper) [expr {$dev($name,diff) + $w / 2.0 - 0.35}]
+    set pmos  [string match pfet* $device]
+    set reach [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275)}]
+    set dev($name,nf)         $nf
+    set dev($name,l)          $l
+    set dev($name,w)          $w
+    set dev($name,pitch)      [expr {$drawn_l + 0.29}]
+    set dev($name,diff)       [expr {$dev($name,cy) + ($botc - $topc) * ($pmos ? 0.18 : 0.155)}]
+    set dev($name,top_pad)    [expr {$dev($name,diff) + $reach}]
+    set dev($name,bottom_pad) [expr {$dev($name,diff) - $reach}]
+    set dev($name,lower)      [expr {$dev($name,diff) - $w / 2.0 + 0.35}]
+    set dev($name,upper)      [expr {$dev($name,diff) + $w / 2.0 - 0.35}]
     return $right
 }
 
@@ -184,11 +187,12 @@ proc strips {name channel nets {y {}}} {
     }
 }
 
-# One gate net strapped across all fingers, or one net per finger
-proc gates {name channel nets} {
+# One gate net strapped across all fingers, or one net per finger, from the
+# top or the bottom contact row
+proc gates {name channel nets {side top}} {
     global dev
-    set nf $dev($name,nf)
-    set pad $dev($name,pad)
+    set nf  $dev($name,nf)
+    set pad $dev($name,${side}_pad)
     if {[llength $nets] == 1} {
         set half [expr {max(0.145, $dev($name,l) / 2.0 - 0.02)}]
         rect m1 [expr {[gate_x $name 0] - $half}] [expr {$pad - 0.115}] \
@@ -218,27 +222,34 @@ proc dummy {name gate_channel channel} {
     wire_unit $name $gate_channel $channel [alternate $dev($name,nf) vss vss] vss
 }
 
-# Matched row: dummy, half the units, the replica, the other half, dummy
+# Matched row: dummy, half the units, the replica, the other half, dummy. The
+# replica and the dummies drop their strips through the bottom on m1, so only
+# the units have gate contacts at both ends.
 proc matched_row {unit replica replica_nf w l count top cover} {
     global x0 gap dummy_nf
     set left [expr {$count / 2}]
     set x [fet ${unit}_dummy_left nfet_01v8 $w $l $dummy_nf $x0 $top]
-    set x [fet ${unit}_left nfet_01v8 $w $l $left [expr {$x + $gap}] $top $cover]
+    set x [fet ${unit}_left nfet_01v8 $w $l $left [expr {$x + $gap}] $top $cover both]
     set x [fet $replica nfet_01v8 $w $l $replica_nf [expr {$x + $gap}] $top]
-    set x [fet ${unit}_right nfet_01v8 $w $l [expr {$count - $left}] [expr {$x + $gap}] $top $cover]
+    set x [fet ${unit}_right nfet_01v8 $w $l [expr {$count - $left}] [expr {$x + $gap}] $top $cover both]
     return [fet ${unit}_dummy_right nfet_01v8 $w $l $dummy_nf [expr {$x + $gap}] $top]
 }
 
-# Matched row wiring: sources below, cas above, gates and ring
-proc wire_row {unit gate_channel channel cas_channel cas_track gate_net} {
+# Matched row wiring: src and cas on m2 buses inside the diffusion, gates
+# strapped to the channels above and below, ring to the one below. A gate pad
+# stands 0.05 um from the strips beside it on m1, so src cannot leave through
+# the bottom contact row.
+proc wire_row {unit row upper lower gate_net} {
     global dev
-    dummy ${unit}_dummy_left $gate_channel $channel
-    dummy ${unit}_dummy_right $gate_channel $channel
+    dummy ${unit}_dummy_left $upper $lower
+    dummy ${unit}_dummy_right $upper $lower
     foreach name [list ${unit}_left ${unit}_right] {
-        strips $name $channel [alternate $dev($name,nf) src -] $dev($name,lower)
-        strips $name $cas_channel [alternate $dev($name,nf) - cas] $cas_track
-        gates $name $gate_channel $gate_net
-        ring $name $channel vss
+        set nf $dev($name,nf)
+        strips $name $row [alternate $nf src -] $dev($name,lower)
+        strips $name $row [alternate $nf - cas] $dev($name,upper)
+        gates $name $upper $gate_net top
+        gates $name $lower $gate_net bottom
+        ring $name $lower vss
     }
 }
 
@@ -249,6 +260,29 @@ proc wire_unit {name gate_channel channel nets gate_net {ring_net vss}} {
     ring $name $channel $ring_net
 }
 
+# Cascode cell: cas strips up to the cas bus of its row, out strips down on m2
+# to an m3 bus under the gate row, gate strap out past the right of the ring
+proc cascode {name row channel} {
+    global dev track
+    set nf $dev($name,nf)
+    set y  $track($name,out)
+    strips $name $row [alternate $nf cas -] $dev($name,upper)
+    for {set j 1} {$j < $nf} {incr j 2} {
+        set x [strip_x $name $j]
+        via 1 $x $dev($name,lower)
+        rect m2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $dev($name,lower)
+        via 2 $x $y
+    }
+    set end [expr {$dev($name,right) + 2.0}]
+    rect m3 [expr {[strip_x $name 1] - 0.2}] [expr {$y - 0.3}] $end [expr {$y + 0.3}]
+    via 3 [expr {$end - 0.4}] $y
+    set pad $dev($name,bottom_pad)
+    rect m1 [expr {[gate_x $name 0] - 0.23}] [expr {$pad - 0.115}] \
+            [expr {$dev($name,right) + 0.9}] [expr {$pad + 0.115}]
+    ring $name $channel vss
+    return $end
+}
+
 # ============================================================================
 # Cell and spacing
 # ============================================================================
@@ -256,60 +290,56 @@ load lna_core -force
 box 0 0 0 0
 set gap         1.0
 set well_gap    1.6
-set trunk_nets  {vss vdd iref vbmt vbst srgate srdrain srtop pgate off leg0 leg1 leg2 leg3}
+set trunk_nets  {vss vdd iref vbmt vbst srgate srdrain srtop pgate off leg0 leg1 leg2 leg3 rfin gst}
 set x0          [expr {0.5 + [llength $trunk_nets] * 0.9 + 3.0}]
 
 # ============================================================================
-# Row 1: MT with MR at its centre, and MC
+# Row 1: MT with MR at its centre, and the upper half of MC
 # ============================================================================
 # In MT and ST, src keeps m1 on the lower 60% of its strips for a low series
-# resistance, and cas has m1 only at the top, where an m2 bus runs across the
-# row. The two nets then face each other mostly in li. MC hangs below that
-# bus with its gate row at the bottom, and out leaves under it on m3.
+# resistance, and cas has m1 only at the top. Each leaves on an m2 bus across
+# the row, so the two nets face each other mostly in li. MC is two cells of
+# 40 fingers beside rows 1 and 2, each hanging below the cas bus of its row
+# with its gate row at the bottom, and out leaves under each on m3.
 set y [channel g1 0 {rfin iref vss vdd}]
 set top [expr {$y - 0.6}]
 set pair_cover {viadrn +60 viasrc -15}
 set x [matched_row mt mr 1 $mt_w $mt_l $mt_count $top $pair_cover]
 set track(r1,cas) $dev(mt_left,upper)
-set x [fet mc nfet_01v8 $mc_w $mc_l $mc_count [expr {$x + 2 * $gap}] [expr {$track(r1,cas) - 0.3}] \
-          {viadrn -30 viasrc +30} 1]
-set track(mc,out) [expr {$dev(mc,bottom) - 0.6}]
-set bottom [expr {min($dev(mt_left,bottom), $track(mc,out) - 0.3)}]
-set y [channel c12 [expr {$bottom - 0.6}] {src iref vss gst srgate}]
+set track(r1,src) $dev(mt_left,lower)
+set mc_x [expr {$x + 2 * $gap}]
+set mc_cover {viadrn -30 viasrc +30}
+fet mc_a nfet_g5v0d10v5 $mc_w $mc_l [expr {$mc_count / 2}] $mc_x [expr {$track(r1,cas) - 0.3}] $mc_cover bottom
+set track(mc_a,out) [expr {$dev(mc_a,bottom) - 0.6}]
+set bottom [expr {min($dev(mt_left,bottom), $track(mc_a,out) - 0.3)}]
+set y [channel c12 [expr {$bottom - 0.6}] {rfin iref vss gst srgate}]
 
-wire_row mt g1 c12 r1 $track(r1,cas) rfin
+wire_row mt r1 g1 c12 rfin
 wire_unit mr g1 c12 {iref vss} iref
-
-# MC drains down to the out bus on m2
-strips mc r1 [alternate $mc_count cas -] $dev(mc,upper)
-for {set j 1} {$j < $mc_count} {incr j 2} {
-    set x [strip_x mc $j]
-    via 1 $x $dev(mc,lower)
-    rect m2 [expr {$x - 0.16}] $track(mc,out) [expr {$x + 0.16}] $dev(mc,lower)
-    via 2 $x $track(mc,out)
-}
-set out_end [expr {$dev(mc,right) + 1.5}]
-rect m3 [expr {[strip_x mc 1] - 0.2}] [expr {$track(mc,out) - 0.3}] $out_end [expr {$track(mc,out) + 0.3}]
-via 3 [expr {$out_end - 0.3}] $track(mc,out)
-
-# MC gate strap, fed from vdd past the right side of the ring
-set feed_x [expr {$dev(mc,right) + 0.6}]
-rect m1 [expr {[gate_x mc 0] - 0.145}] [expr {$dev(mc,pad) - 0.115}] \
-        [expr {$feed_x + 0.115}] [expr {$dev(mc,pad) + 0.115}]
-drop $feed_x $dev(mc,pad) g1 vdd
-ring mc c12 vss
+set out_end [cascode mc_a r1 c12]
 
 # ============================================================================
-# Row 2: ST with SR at its centre
+# Row 2: ST with SR at its centre, and the lower half of MC
 # ============================================================================
 set top [expr {$y - 0.6}]
 set x [matched_row st sr 1 $st_w $st_l $st_count $top $pair_cover]
 set track(r2,cas) $dev(st_left,upper)
-set y [channel c24 [expr {$dev(sr,bottom) - 0.6}] \
-          {src srdrain vss code3 code2 code1 code0 vdd srtop pgate off}]
+set track(r2,src) $dev(st_left,lower)
+fet mc_b nfet_g5v0d10v5 $mc_w $mc_l [expr {$mc_count / 2}] $mc_x [expr {$track(r2,cas) - 0.3}] $mc_cover bottom
+set track(mc_b,out) [expr {$dev(mc_b,bottom) - 0.6}]
+set bottom [expr {min($dev(st_left,bottom), $dev(sr,bottom), $track(mc_b,out) - 0.3)}]
+set y [channel c24 [expr {$bottom - 0.6}] \
+          {gst srdrain vss code3 code2 code1 code0 vdd srtop pgate off}]
 
-wire_row st c12 c24 r2 $track(r2,cas) gst
+wire_row st r2 c12 c24 gst
 wire_unit sr c12 c24 {srdrain vss} srgate
+cascode mc_b r2 c24
+
+# MC gate riser to vdd
+set feed_x [expr {$dev(mc_a,right) + 0.6}]
+rect m1 [expr {$feed_x - 0.3}] [expr {$dev(mc_b,bottom_pad) - 0.115}] \
+        [expr {$feed_x + 0.3}] [expr {$dev(mc_a,bottom_pad) + 0.115}]
+drop $feed_x $dev(mc_a,bottom_pad) g1 vdd
 
 # ============================================================================
 # Row 3: code switches, SR loop, PMOS mirror and code-0 detect
@@ -380,8 +410,8 @@ foreach {name length x high low low_channel} [list rf $rf_l [expr {$x0 - 3.2}] i
 # MIM capacitors
 # ============================================================================
 # cf lies over the bias rows, whose devices its vss bottom plate shields. cs
-# and cc stand beside rows 2 to 5. Top plates leave on m4, and bottom plates
-# reach a vss track through an m3 tab.
+# and cc stand below MC, beside rows 3 to 5. Top plates leave on m4, and
+# bottom plates reach a vss track through an m3 tab.
 proc mim {name side x top} {
     set limit [expr {$side + 1}]
     place $name cap_mim_m3_1 $x $top [list w $side l $side wmax $limit lmax $limit]
@@ -396,21 +426,21 @@ proc plate_tab {name channel} {
     reach $channel vss [expr {$x - 0.8}]
 }
 
-# cs starts below row 1, so rows 2 to 5 alone set the column.
+# cs starts below MC, so rows 3 to 5 and cf alone set the column.
 set right 0
-foreach name {mt_dummy_right st_dummy_right pull_srtop legs_a} {
+foreach name {pull_srtop legs_a} {
     set right [expr {max($right, $dev($name,right))}]
 }
 mim cf $cf_side $x0 $dev(fol,top)
 set column [expr {max($right, $dev(cf,right)) + 3.5}]
-mim cs $cs_side $column [expr {$track(c12,srgate) - 2.0}]
-mim cc $cc_side $column [expr {$dev(cs,bottom) - 3.0}]
+mim cs $cs_side $column [expr {$track(mc_b,out) - 2.0}]
+mim cc $cc_side $column [expr {$dev(cs,bottom) - 1.5}]
 
 set stub(vbmt) [expr {$dev(cf,top) - 3.0}]
 rect m4 0 [expr {$stub(vbmt) - 0.5}] [expr {$x0 + 2.0}] [expr {$stub(vbmt) + 0.5}]
 plate_tab cf c43
 
-set stub(vbst) [expr {($track(c24,src) + $track(c24,off)) / 2.0}]
+set stub(vbst) [expr {($track(c24,gst) + $track(c24,off)) / 2.0}]
 rect m4 0 [expr {$stub(vbst) - 0.5}] [expr {$column + 2.0}] [expr {$stub(vbst) + 0.5}]
 plate_tab cs c24
 rect m3 $dev(cc,left) $dev(cc,top) $dev(cc,right) $dev(cs,bottom)
@@ -429,9 +459,11 @@ reach c43 srtop [expr {$gap_x - 0.6}]
 # ============================================================================
 # Output lead
 # ============================================================================
-# out leaves on m4 at the right edge, away from cas, src and the capacitors.
-set edge $dev(cs,right)
-rect m4 [expr {$out_end - 0.6}] [expr {$track(mc,out) - 0.5}] $edge [expr {$track(mc,out) + 0.5}]
+# The two out buses meet on m4 past the right of MC, and out leaves at the
+# upper one, away from cas, src and the capacitors.
+set edge [expr {max($dev(cs,right), $out_end)}]
+rect m4 [expr {$out_end - 0.8}] [expr {$track(mc_b,out) - 0.3}] $out_end [expr {$track(mc_a,out) + 0.3}]
+rect m4 [expr {$out_end - 0.8}] [expr {$track(mc_a,out) - 0.5}] $edge [expr {$track(mc_a,out) + 0.5}]
 
 # ============================================================================
 # Trunks and buses
@@ -485,7 +517,7 @@ paint_cuts
 # ============================================================================
 # Ports
 # ============================================================================
-foreach {net channel} {rfin g1 gst c12 src c12 out mc iref c12 vbmt c43 vbst c43 \
+foreach {net channel} {rfin g1 gst c12 src r1 out mc_a iref c12 vbmt c43 vbst c43 \
                        code3 c24 code2 c24 code1 c24 code0 c24 vdd c24 vss c24} {
     set y $track($channel,$net)
     if {$net eq "out"} {

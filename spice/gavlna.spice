@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt gavlna rfin rfout iref code3 code2 code1 code0 vdd vss
-xcore   rfin gst src out iref vbmt vbst code3 code2 code1 code0 vdd vss  lna_core
+xcore   rfin_gate gst_gate src out iref vbmt vbst code3 code2 code1 code0 vdd vss  lna_core
 xmatch  rfin gst src vbmt vbst vdd vss                                   input_match
 xtank   out rfout vdd vss                                                tank
 xdecap  vdd vss                                                          supply_decap
@@ -19,4 +19,13 @@ cwgst   gst    vss  10f    $ from Cc to the core edge
 cwsrc   src    vss  40f    $ common source strap from the core to the Ls and trap pads
 cwout   out    vss  40f    $ cascode drain from the core to the Ld pad
 cwvdd   vdd    vss  60f    $ supply ring around the core and the decap
+
+* ============================================================================
+* Gate resistance
+* ============================================================================
+* The C-only extraction and the kit's nfet_01v8 carry no gate resistance, so
+* each array's poly and contacts stand here as one poly resistor, which
+* follows the res corner. Both arrays are contacted on both ends.
+xrgmt   rfin   rfin_gate  sky130_fd_pr__res_generic_po w=13.9 l=1  $ MT, 30 fingers of 9.8/0.7, 2 contacts an end, 3.9 ohm at high R
+xrgst   gst    gst_gate   sky130_fd_pr__res_generic_po w=4    l=1  $ ST, 36 fingers of 12.8/0.15, 1 contact an end, 13.5 ohm at high R
 .ends gavlna

@@ -5,17 +5,19 @@
 .subckt input_match rfin gst src vbmt vbst vdd vss
 
 * ESD diodes
-* rs_int is passed in um^2 units to restore 20 to 33 ohm of series
-* resistance. The kit default gives about 1e-11 ohm at this area, which makes
-* the DC solution at rfin wrong by about 100 mV in ngspice.
+* The kit's default rs_int gives 3e-11 ohm at this area. With it, the
+* operating point at tt puts rfin 91 mV low: its 10 kohm feed carries 5.4 uA
+* that no device draws, since both diodes pass about 1 pA. rs_int=981 and
+* 600 give 33 and 20 ohm (3 milliohm already mends it); at 915 MHz the
+* diodes are the same with and without.
 xdesd_low   vss   rfin   sky130_fd_pr__diode_pw2nd_05v5 area=30 perim=80 rs_int=981   $ 80 um edge for a modest HBM level, 32 fF
 xdesd_high  rfin  vdd    sky130_fd_pr__diode_pd2nw_05v5 area=30 perim=80 rs_int=600   $ same edge as the low diode, 22 fF
 
 * input capacitors
 xcex        rfin  src    sky130_fd_pr__cap_mim_m3_1 w=3     l=3        $ 20 fF trim, the 0.7 um MT gate alone sets input Q near 1
-xcc1        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=32.6  l=32.6     $ 3 x 2.1 pF against 0.42 pF of ST, k near 0.94
-xcc2        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=32.6  l=32.6     $ plate of Cc
-xcc3        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=32.6  l=32.6     $ plate of Cc
+xcc1        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=39.9  l=39.9     $ 3 x 3.2 pF against 0.63 pF of ST, k near 0.94
+xcc2        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=39.9  l=39.9     $ plate of Cc
+xcc3        gst   rfin   sky130_fd_pr__cap_mim_m3_1 w=39.9  l=39.9     $ plate of Cc
 
 * gate feeds
 xrmain      vbmt  rfin   vss  sky130_fd_pr__res_high_po w=0.35 l=9.5    $ 10 kohm, 120 ns start-up with the 12 pF board DC block

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * tank.spice   tapped parallel LC load of the cascode
 * ----------------------------------------------------------------------------
-* Tuned to 915 MHz with 0.15 pF of cascode drain and wiring capacitance on out.
+* Tuned to 915 MHz with about 0.6 pF of thick-oxide cascode drain and wiring
+* capacitance on out.
 * The tap presents 370 ohm at out rather than 400 ohm, so the two-tone drain
 * peak at -25 dBm per tone stays under 0.5 V at the low-capacitance corner.
 
@@ -11,10 +12,10 @@
 xld    vdd    out    coil                          l=15n    q=10        $ Rp 870 ohm, smaller L keeps the drain swing down
 
 * capacitive tap
-xc1a   out    tap    sky130_fd_pr__cap_mim_m3_1    w=26.65  l=26.65     $ C1 2.87 pF in two plates, sets 915 MHz with C2
-xc1b   out    tap    sky130_fd_pr__cap_mim_m3_1    w=26.65  l=26.65     $ second C1 plate
-xc2a   tap    vss    sky130_fd_pr__cap_mim_m3_1    w=25.4   l=25.4      $ C2 2.61 pF in two plates, sets RT with C1
-xc2b   tap    vss    sky130_fd_pr__cap_mim_m3_1    w=25.4   l=25.4      $ second C2 plate
+xc1a   out    tap    sky130_fd_pr__cap_mim_m3_1    w=22.61  l=22.61     $ C1 2.07 pF in two plates, sets 915 MHz with C2
+xc1b   out    tap    sky130_fd_pr__cap_mim_m3_1    w=22.61  l=22.61     $ second C1 plate
+xc2a   tap    vss    sky130_fd_pr__cap_mim_m3_1    w=21.55  l=21.55     $ C2 1.88 pF in two plates, sets RT with C1
+xc2b   tap    vss    sky130_fd_pr__cap_mim_m3_1    w=21.55  l=21.55     $ second C2 plate
 
 * output DC block
 xcb1   tap    rfoutb  sky130_fd_pr__cap_mim_m3_1    w=30     l=30        $ 9.1 pF in five full plates, tuned out by C1 and C2

@@ -199,7 +199,7 @@ def test_schematic_core_gets_its_cascode_node_as_a_port():
     assert ".subckt lna_core_probe" in core and core.count(".subckt mgtr_pair_probe") == 1
     (mt, mt_units), (st, st_units) = model.unit_devices(core)
     assert (mt, mt_units) == ("m.xcore.xpair.xmt01.msky130_fd_pr__nfet_01v8", 30)
-    assert (st, st_units) == ("m.xcore.xpair.xst01.msky130_fd_pr__nfet_01v8", 24)
+    assert (st, st_units) == ("m.xcore.xpair.xst01.msky130_fd_pr__nfet_01v8", 36)
 
 
 def test_extracted_core_exposes_xpair_cas():
