@@ -7,8 +7,10 @@ import sys
 
 import numpy as np
 
+from gavlna.compression import analyse, describe
 from gavlna.noise import noise_figure_db
-from gavlna.sparams import at, band, db, input_resistance, load_sparams, mu, worst_s11_db
+from gavlna.sparams import (at, band, db, input_resistance, load_sparams, mu, worst_in_band_db,
+                             worst_s11_db)
 from gavlna.spectrum import WaveformError, load_waveform, tone_gain, two_tone_iip3
 
 # Two-tone test, as in benches/twotone.sp and benches/mgtr.sp
@@ -23,6 +25,10 @@ TONE_HZ         = 915e6
 TONE_SINGLE_DBM = -30.0
 GAIN_START_S    = 2100e-9
 GAIN_PERIODS    = 100
+
+# Stepped tone, as in benches/compression.sp
+COMPRESSION_WINDOW_PERIODS = 50
+SETTLE_V                   = 2e-3
 
 # Bands
 BAND_LOW_HZ     = 902e6
@@ -92,6 +98,8 @@ def ac(folder):
     say("s11_db", worst_s11_db(frequency, matrix, BAND_LOW_HZ, BAND_HIGH_HZ))
     say("s12_db", at(frequency, db(matrix[:, 0, 1]), TONE_HZ))
     say("s22_db", at(frequency, db(matrix[:, 1, 1]), TONE_HZ))
+    say("s12_band_db", worst_in_band_db(frequency, matrix, 0, 1, BAND_LOW_HZ, BAND_HIGH_HZ))
+    say("s22_band_db", worst_in_band_db(frequency, matrix, 1, 1, BAND_LOW_HZ, BAND_HIGH_HZ))
 
 
 def stability(folder):
@@ -126,8 +134,22 @@ def noise(folder):
     say("onoise_nv", onoise * 1e9)
 
 
+def compression(folder):
+    result = analyse(os.path.join(folder, "compression.dat"), TONE_HZ,
+                     COMPRESSION_WINDOW_PERIODS, SETTLE_V)
+    for step, gain, drift in zip(result["steps"], result["gains"], result["drifts"]):
+        print(f"{describe(step)}: gain {gain:.3f} dB, last window against the one before "
+              f"{drift['rfin'] * 1e3:+.3f} mV at rfin, {drift['gst'] * 1e3:+.3f} mV at gst")
+    say("p1db_dbm", result["p1db_dbm"])
+    say("gain_ss_db", result["gain_ss_db"])
+    for stress in result["stress"].values():
+        say(stress.figure, stress.volts)
+        print(f"{stress.figure} is {stress.device} {stress.pair}, rated {stress.rating_v:g} V")
+    say("cas_min_v", result["cas_min_v"])
+
+
 BENCHES = {"twotone": twotone, "mgtr": mgtr, "transient": transient, "ac": ac,
-           "stability": stability, "noise": noise}
+           "stability": stability, "noise": noise, "compression": compression}
 
 
 def main(argv=None):

@@ -65,6 +65,11 @@ def worst_s11_db(frequency, matrix, low, high):
     return float(np.max(band(frequency, db(matrix[:, 0, 0]), low, high)))
 
 
+def worst_in_band_db(frequency, matrix, row, column, low, high):
+    """Largest magnitude of one S-parameter across the band, in dB."""
+    return float(np.max(band(frequency, db(matrix[:, row, column]), low, high)))
+
+
 def mu(matrix):
     """Edwards-Sinsky mu of the input port, at each frequency."""
     s11, s21, s12, s22 = matrix[:, 0, 0], matrix[:, 1, 0], matrix[:, 0, 1], matrix[:, 1, 1]

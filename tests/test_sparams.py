@@ -9,7 +9,7 @@ import pytest
 
 from gavlna import post
 from gavlna.noise import BOLTZMANN, noise_figure_db
-from gavlna.sparams import input_resistance, load_sparams, mu, worst_s11_db
+from gavlna.sparams import input_resistance, load_sparams, mu, worst_in_band_db, worst_s11_db
 from gavlna.spectrum import WaveformError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -59,6 +59,14 @@ def test_worst_s11_in_band_either_order(in_band):
     assert worst_s11_db(frequency, matrix, 902e6, 928e6) == pytest.approx(20 * math.log10(0.4))
 
 
+@pytest.mark.parametrize("in_band", [[0.1, 0.2, 0.4], [0.4, 0.2, 0.1]])
+def test_worst_s22_in_band_either_order(in_band):
+    # S22 alone carries the values, so a swapped row and column would read 0.9
+    frequency = np.array([0.90e9, 0.902e9, 0.915e9, 0.928e9, 0.95e9])
+    matrix = constant(frequency, 0.9, 0.9, 0.9, np.array([0.9] + in_band + [0.9]))
+    assert worst_in_band_db(frequency, matrix, 1, 1, 902e6, 928e6) == pytest.approx(20 * math.log10(0.4))
+
+
 def test_grid_must_cover_the_band():
     frequency = np.array([0.91e9, 0.92e9])
     with pytest.raises(WaveformError, match="cover"):
@@ -71,7 +79,10 @@ def test_grid_must_cover_the_band():
 def test_round_trip_and_post(tmp_path, capsys):
     frequency = np.linspace(0.8e9, 1.0e9, 201)
     s11 = np.where((frequency >= 902e6) & (frequency <= 928e6), 0.25, 0.6)
-    write(tmp_path / "ac.dat", frequency, constant(frequency, s11, 5.0, 0.01, 0.3))
+    # S22 is 0.3 at 915 MHz, 0.45 at the band edge and 0.8 outside the band
+    inside = (frequency >= 902e6) & (frequency <= 928e6)
+    s22 = np.where(inside, np.where(np.isclose(frequency, 928e6), 0.45, 0.3), 0.8)
+    write(tmp_path / "ac.dat", frequency, constant(frequency, s11, 5.0, 0.01, s22))
     read_frequency, matrix = load_sparams(str(tmp_path / "ac.dat"))
     assert read_frequency == pytest.approx(frequency)
     assert post.main(["ac", "--folder", str(tmp_path)]) == 0
@@ -79,6 +90,9 @@ def test_round_trip_and_post(tmp_path, capsys):
     assert f"gain_db = {20 * math.log10(5.0):.4f}" in out
     assert f"s11_db = {20 * math.log10(0.25):.4f}" in out
     assert f"s12_db = {-40.0:.4f}" in out
+    assert f"s22_db = {20 * math.log10(0.3):.4f}" in out
+    assert f"s12_band_db = {-40.0:.4f}" in out
+    assert f"s22_band_db = {20 * math.log10(0.45):.4f}" in out
 
 
 def test_missing_sparams_fail(tmp_path, capsys):

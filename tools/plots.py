@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # plots.py   datasheet plots from a signoff run's results
 # ----------------------------------------------------------------------------
-# Writes doc/sparams.png and doc/twotone.png from the run folders that
-# `signoff run signoff/gavlna.toml` leaves in build/signoff/gavlna/spec, and
-# doc/noise.png from the noise_band runs that `make plots` makes first.
+# Writes doc/sparams.png, doc/twotone.png and doc/compression.png from the
+# run folders that `signoff run signoff/gavlna.toml` leaves in
+# build/signoff/gavlna/spec, and doc/noise.png from the noise_band runs that
+# `make plots` makes first.
 import math
 import os
 import sys
@@ -15,6 +16,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from gavlna.compression import analyse
+from gavlna.post import COMPRESSION_WINDOW_PERIODS, SETTLE_V, TONE_HZ
 from gavlna.noise import noise_figure_db
 from gavlna.sparams import db, load_sparams
 from gavlna.spectrum import load_waveform
@@ -86,7 +89,26 @@ def noise(path):
     figure.savefig(path)
 
 
+def compression(path):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        folder = os.path.join(RUN, "compression", corner)
+        result = analyse(os.path.join(folder, "compression.dat"), TONE_HZ,
+                         COMPRESSION_WINDOW_PERIODS, SETTLE_V)
+        axis.plot([step.pin_dbm for step in result["steps"]], result["gains"], "o-",
+                  label=f"{corner}, P1dB {result['p1db_dbm']:.1f} dBm")
+    axis.set_xlabel("available input power at 915 MHz (dBm)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title(f"gavlna compression, {netlist(os.path.join(RUN, 'compression', 'tt'))}, "
+                   f"code 8, signoff run", fontsize=9)
+    axis.grid(True, alpha=0.4)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 if __name__ == "__main__":
     noise("doc/noise.png")
+    compression("doc/compression.png")
     sparams("doc/sparams.png")
     twotone("doc/twotone.png")
