@@ -48,15 +48,19 @@ model: build/gds/lna_core.gds
 	@$(PYTHON) tools/model_table.py build/model/spec $(subst $(space),$(comma),$(CORNERS))
 
 # IIP3 against code and against input power at typical, doc/linearity.png
+# Every sweep runs even when one of its runs fails; the failed runs are
+# printed, named on the plot, and the target then fails.
 linearity: build/gds/lna_core.gds
 	@mkdir -p build
-	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at code=$(CODES) -j $(JOBS) --out build/linearity/code \
-	    > build/linearity.code.log 2>&1 || { cat build/linearity.code.log; exit 1; }
-	@$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at pin=$(POWERS) -j $(JOBS) --out build/linearity/pin \
-	    > build/linearity.pin.log 2>&1 || { cat build/linearity.pin.log; exit 1; }
-	@$(SIGNOFF) sim $(CONFIG) model --corner tt --at code=$(CODES) -j $(JOBS) --out build/linearity/model \
-	    > build/linearity.model.log 2>&1 || { cat build/linearity.model.log; exit 1; }
-	@$(PYTHON) tools/linearity.py
+	@failed=0; \
+	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at code=$(CODES) -j $(JOBS) --out build/linearity/code \
+	    > build/linearity.code.log 2>&1 || { cat build/linearity.code.log; failed=1; }; \
+	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --at pin=$(POWERS) -j $(JOBS) --out build/linearity/pin \
+	    > build/linearity.pin.log 2>&1 || { cat build/linearity.pin.log; failed=1; }; \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at code=$(CODES) -j $(JOBS) --out build/linearity/model \
+	    > build/linearity.model.log 2>&1 || { cat build/linearity.model.log; failed=1; }; \
+	$(PYTHON) tools/linearity.py || failed=1; \
+	exit $$failed
 
 # Shortest benches of every block at the corner crossings
 crossings: build/gds/lna_core.gds

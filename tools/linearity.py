@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------
 # Reads the twotone and model sweeps that `make linearity` leaves under
 # build/linearity and writes doc/linearity.png. The model's curve against
-# input power is evaluated from the inputs of its code 8 run.
+# input power is evaluated from the inputs of its code 8 run. A run that gave
+# no figures is printed as a miss, left out of the plot and named in its
+# title, and the script then exits 1.
 import glob
 import os
 import re
@@ -22,12 +24,17 @@ FIGURES = ("pin_dbm", "iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "gain_db")
 
 
 def figures(path):
+    """The printed figures of one run, or None when the run gave none."""
+    if not os.path.isfile(path):
+        return None
     found = {}
     with open(path) as handle:
         for line in handle:
             name, _, value = line.partition(" = ")
             if name in FIGURES:
                 found[name] = float(value)
+    if not found:
+        return None
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise SystemExit(f"error: {path} lacks {', '.join(missing)}")
@@ -51,15 +58,15 @@ def model_sweep():
     folders = glob.glob(os.path.join(RUNS, "model", "spec", "model", "tt_code_*"))
     if not folders:
         raise SystemExit(f"error: no model runs under {RUNS}/model; run make linearity")
-    points = []
+    points = {}
     for folder in folders:
         code = float(re.search(r"_code_(-?[\d.]+)$", folder).group(1))
         with open(os.path.join(folder, "command.log")) as handle:
             found = dict(line.strip().split(" = ") for line in handle if " = " in line)
         if "model_iip3_dbm" not in found:
             raise SystemExit(f"error: {folder}/command.log has no model_iip3_dbm")
-        points.append((code, float(found["model_iip3_dbm"])))
-    return sorted(points)
+        points[code] = float(found["model_iip3_dbm"])
+    return points
 
 
 def model_against_power(powers):
@@ -88,10 +95,19 @@ def netlist(name):
 def main():
     codes, powers = sweep("code"), sweep("pin")
     kind = netlist("code")
-    model_codes = model_sweep()
-    model_powers = model_against_power([pin for pin, _ in powers])
-    if [code for code, _ in model_codes] != [code for code, _ in codes]:
+    model_by_code = model_sweep()
+    if sorted(model_by_code) != [code for code, _ in codes]:
         raise SystemExit("error: the model and twotone code sweeps differ")
+    missed = [f"code {code:.0f}" for code, point in codes if point is None]
+    missed += [f"{pin:.1f} dBm" for pin, point in powers if point is None]
+    for label, points in (("code", codes), ("pin", powers)):
+        for value, point in points:
+            if point is None:
+                print(f"miss: twotone at {label}={value:g} gave no figures; see its run.log")
+    codes = [(code, point) for code, point in codes if point is not None]
+    powers = [(pin, point) for pin, point in powers if point is not None]
+    model_codes = [(code, model_by_code[code]) for code, _ in codes]
+    model_powers = model_against_power([pin for pin, _ in powers])
 
     print(f"IIP3 against code at tt, -25 dBm per tone ({kind})")
     print(f"{'code':>5}{'IIP3':>8}{'low':>8}{'high':>8}{'gain':>8}{'model':>8}")
@@ -118,10 +134,13 @@ def main():
         axis.set_ylabel("IIP3 (dBm)")
         axis.grid(True, alpha=0.4)
     left.legend(fontsize=7)
-    figure.suptitle(f"gavlna IIP3 at tt, transistors ({kind}) and model, make linearity",
-                    fontsize=10)
+    title = f"gavlna IIP3 at tt, transistors ({kind}) and model, make linearity"
+    if missed:
+        title += f"\nno transistor value at {', '.join(missed)}"
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig("doc/linearity.png")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":
