@@ -13,12 +13,14 @@ gavlna is a single-ended cascode low-noise amplifier for the 902 to 928 MHz
 ISM band on SKY130, built for high IIP3 per milliwatt. The input stage is a
 multiple gated transistor (MGTR) pair. The main transistor MT (30 units of
 9.8/0.7 um) carries about 3 mA in moderate inversion, and the secondary
-transistor ST (24 units of 12.8/0.15 um) shares its input through a 6.4 pF
+transistor ST (36 units of 12.8/0.15 um) shares its input through a 9.6 pF
 coupling capacitor and runs in weak inversion. The positive gm3 of ST cancels
 the negative gm3 of MT, as in the MGTR paper, Section II. A series LC trap at
 the common source lowers the impedance at 2f, which cuts the gm2 feedback
-term of the same section, eqs. (2) to (5). A common-gate cascode MC isolates
-the output, and a tapped parallel LC tank loads it.
+term of the same section, eqs. (2) to (5). A common-gate cascode MC, a
+thick-oxide nfet_g5v0d10v5 (80 units of 10/0.5 um) so that it survives the
+largest input, isolates the output, and a tapped parallel LC tank loads
+it.
 
 MT is biased by a current mirror from its replica MR, drawn as one more unit
 at the centre of the MT array. The bias of ST is a gate offset taken from its
@@ -31,20 +33,23 @@ The block diagram below shows the signal path and the bias.
 
 ::
 
-    rfboard -- 12 pF -- Lg 20 nH -- rfin --+------------------ MT gate
-                                           |
-                                        Cc 6.4 pF
-                                           |
-                                          gst ------------------ ST gate
+    board                          | chip
+    rfboard -- 12 pF -- Lg 20 nH --|-- rfin --+-- Rg 3.9 ohm ------- MT gate
+                                   |          |
+                                   |       Cc 9.6 pF
+                                   |          |
+                                   |         gst -- Rg 13.5 ohm --- ST gate
 
-    MT, ST drains -- cas -- MC (gate on vdd) -- out -- tapped tank -- rfout
+    MT, ST drains -- cas -- MC, thick oxide (gate on vdd) -- out -- Ld, tapped tank -- rfout
     MT, ST sources -- src -- Ls 2.6 nH, and the 2f trap, to vss
 
     iref 100 uA -- bias_main (MR) -- 10 kohm ----------------------> rfin
     code3..code0 -- bias_aux (legs, SR) -- 19 kohm ----------------> gst
 
-The drawn core (lna_core) holds the pair, MC and both bias blocks. The coils,
-the trap, the tank and the supply decap are outside it.
+The drawn core (lna_core) holds the pair, MC and both bias blocks. Ls, the
+trap coil and Ld are on-chip coils outside the drawn core, with the trap,
+the tank and the supply decap; only Lg and the input DC block are on the
+board. Rg is the gate resistance of each array (section 5).
 
 2 Pins
 ======
@@ -59,7 +64,7 @@ The next table lists the pins of ``gavlna`` (``spice/gavlna.spice``).
      - Description
    * - rfin
      - input
-     - RF input at the MT gate, after the off-chip Lg and DC block
+     - RF input, to the MT gate through its gate resistance, after the off-chip Lg and DC block; 0 dBm at most
    * - rfout
      - output
      - RF output into 50 ohm, DC blocked on chip
@@ -79,25 +84,49 @@ The next table lists the pins of ``gavlna`` (``spice/gavlna.spice``).
 3 Absolute maximum ratings
 ==========================
 
-The ratings below follow the kit's 1.8 V devices. They were not stressed in
-simulation. The MC drain was read from a scratch run of the two-tone deck at
-ff_cold on the extracted core (2026-12-23).
+The absolute maximum RF input is 0 dBm available from 50 ohm at 915 MHz,
+continuous. Bench ``compression`` of ``signoff run signoff/gavlna.toml``
+(2026-12-23, extracted core, every corner) steps a 915 MHz tone from -30 to
+0 dBm and takes, over the last 50 periods at 0 dBm, the largest voltage
+across any two terminals of each device on out, cas, src and rfin. Rows
+``stress``, ``stress_hv`` and ``stress_esd`` hold them at every corner. The
+gates of MT and ST are taken behind their gate resistance.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Value
+     - Simulated at 0 dBm, worst corner
+   * - RF input at rfin, 915 MHz
+     - 0 dBm
+     - bench ``compression``, every corner
+   * - MT, ST (nfet_01v8), any two terminals
+     - 1.98 V
+     - 1.54 V, MT gate to bulk, ff_cold
+   * - MC (nfet_g5v0d10v5), gate to any terminal
+     - 5.5 V
+     - 4.74 V drain to bulk, ff_cold, held to 5.5 V by the row
+   * - MC, drain to source and to bulk
+     - 10.5 V
+     - the same 4.74 V
+   * - ESD diodes (05v5), across
+     - 5.5 V
+     - 1.80 V, the high diode, ff_cold
    * - vdd to vss
      - -0.3 to 1.98 V
+     - not simulated beyond the operating range
    * - code pins, iref
      - -0.3 V to vdd + 0.3 V
-   * - MC drain (out) at -25 dBm per tone, ff_cold
-     - 2.45 V peak, so drain to bulk exceeds 1.98 V at the crest
+     - not simulated
 
-Note that the drain of MC rises above the supply by the tank swing, which
-reaches 0.5 V at -25 dBm per tone at ff_cold. A larger input drives the drain
-further above the rating of the 1.8 V device.
+What was not checked against a rating: the MIM capacitors of the input
+network and the tank (C1 carries the swing on out), the poly resistors with
+the gate resistance, the bias blocks, the code logic and the decap. Nor was
+a tone away from 915 MHz simulated, where the input match reflects more of
+it, nor any ESD event; the diodes are sized by their edge alone.
+At 0 dBm the cascode node falls to -0.27 V at ff_cold, so the MT and ST
+drain junctions are forward-biased by that much at the trough of each cycle.
 
 4 Operating conditions
 ======================
@@ -131,9 +160,10 @@ R and C), where the extracted core had its lowest mu and S11.
 ============================
 
 The next table holds the figures of ``signoff run signoff/gavlna.toml`` of
-2026-12-23 on the extracted core, with every other block as its schematic.
-Minimum and maximum are over the four sign-off corners, and the fifth column
-gives ss_hot_low_rc. Typical is tt.
+2026-12-23 on the extracted core, with every other block as its schematic
+and the gate resistance in place. Minimum and maximum are over the four
+sign-off corners, and the fifth column gives ss_hot_low_rc. Typical is tt.
+S12 and S22 are printed by bench ``ac`` of the same run and carry no row.
 
 .. list-table::
    :header-rows: 1
@@ -145,75 +175,119 @@ gives ss_hot_low_rc. Typical is tt.
      - ss_hot_low_rc
      - Limit
    * - IIP3, worse IM3 side (dBm)
-     - 8.78
-     - 10.37
-     - 10.37
-     - 7.35
+     - 6.19
+     - 7.96
+     - 7.96
+     - 6.89
      - at least -6
    * - IIP3 over code 0, tt (dB)
-     - 
-     - 7.96
-     - 
-     - 
+     -
+     - 6.64
+     -
+     -
      - at least 6
    * - Gain S21 at 915 MHz (dB)
-     - 11.52
-     - 12.63
-     - 13.47
-     - 11.74
+     - 11.29
+     - 12.42
+     - 13.19
+     - 11.14
      - at least 10
    * - S11, 902 to 928 MHz, worst (dB)
-     - -13.69
-     - -12.14
-     - -11.03
-     - -10.50
+     - -11.48
+     - -10.54
+     - -9.80
+     - -9.20
      - at most -7
    * - NF at 915 MHz (dB)
-     - 1.99
-     - 2.79
-     - 3.59
-     - 3.50
-     - at most 4.5
+     - 2.38
+     - 3.36
+     - 4.33
+     - 4.18
+     - at most 4.5; 4.0 kept as margin, unmet
+   * - Input P1dB at 915 MHz (dBm)
+     - -8.11
+     - -7.62
+     - -7.26
+     - -7.45
+     - at least -10
+   * - S12 at 915 MHz (dB)
+     - -47.62
+     - -45.46
+     - -45.46
+     - -46.58
+     -
+   * - S12, 902 to 928 MHz, worst (dB)
+     - -47.50
+     - -45.23
+     - -45.23
+     - -46.21
+     -
+   * - S22 at 915 MHz (dB)
+     - -12.63
+     - -12.63
+     - -8.45
+     - -8.94
+     -
+   * - S22, 902 to 928 MHz, worst (dB)
+     - -11.57
+     - -11.57
+     - -7.27
+     - -7.68
+     -
    * - Lowest mu, 0.1 to 10 GHz
-     - 1.0091
-     - 1.0091
-     - 1.0095
-     - 1.0097
+     - 1.0086
+     - 1.0087
+     - 1.0094
+     - 1.0096
      - at least 1
    * - Tone gain after start-up (dB)
-     - 11.56
-     - 12.66
-     - 13.48
-     - 11.76
+     - 11.59
+     - 12.58
+     - 13.26
+     - 11.23
      - at least 10
    * - Idle output after start-up (mV peak to peak)
-     - 0.0001
-     - 0.0007
-     - 0.0017
-     - 0.0001
+     - 0.00004
+     - 0.0003
+     - 0.0009
+     - 0.00003
      - at most 1
    * - Supply power, tt (mW)
-     - 
-     - 5.63
-     - 
-     - 
+     -
+     - 5.68
+     -
+     -
      - at most 12
    * - SR loop phase margin, codes 1, 8, 15 (deg)
-     - 79.5
-     - 79.7
-     - 82.7
-     - 79.7
+     - 79.2
+     - 79.3
+     - 82.4
+     - 79.4
      - at least 60
    * - Lowest input resistance, 0.9 to 2 GHz (ohm)
-     - 7.99
-     - 10.20
-     - 12.03
-     - 9.00
+     - 8.69
+     - 11.33
+     - 13.66
+     - 10.25
      - at least 0
 
-In 20 fixed-seed mismatch samples at tt on the
-extracted core, IIP3 is 9.69 to 10.47 dBm and the improvement over code 0 is
-7.47 to 8.12 dB. The stretch goal of 0 dBm at tt is met.
+S12 and S22 by corner, from the same run: S12 at 915 MHz is -45.46 (tt),
+-47.62 (ss_cold), -45.64 (ss_hot) and -45.89 dB (ff_cold); S22 at 915 MHz is
+-12.63, -11.01, -11.19 and -8.45 dB, and its worst across the band is
+-11.57, -9.76, -9.81 and -7.27 dB.
+
+The gate resistance of the MT and ST arrays is not in the extraction, which
+is of capacitance only, nor in the kit's transistor model. It is estimated
+from the drawn poly and contacts, with every finger contacted at both ends:
+3.9 ohm for MT (30 fingers of 9.8/0.7 um, two contacts an end) and 13.5 ohm
+for ST (36 fingers of 12.8/0.15 um, one contact an end) at the high-R
+corner, 53.5 ohm/sq and 214 ohm a contact. Each stands at the top level as a
+kit poly resistor that follows the res corner, and every figure here
+includes it. The metal feeds along the rows are not counted.
+
+In 20 fixed-seed mismatch samples at tt on the extracted core, IIP3 is 7.79
+to 8.10 dBm and the improvement over code 0 is 6.42 to 6.88 dB. The stretch
+goal of 0 dBm at tt is met.
 
 .. image:: sparams.png
 
@@ -223,7 +297,16 @@ run on the extracted core.
 .. image:: noise.png
 
 NF against frequency at the four corners, from the ``noise_band`` runs of
-``make plots`` on the extracted core.
+``make plots`` on the extracted core (2026-12-23). NF rises through the
+band, since the input network's noise match lies below it: at ss_hot it is
+4.22 dB at 905 MHz and 4.45 dB at 925 MHz. The specification's row is taken
+at 915 MHz.
+
+.. image:: compression.png
+
+Gain against available input power at 915 MHz at the four corners, from the
+``compression`` runs of the same signoff run on the extracted core. P1dB is
+-8.1 to -7.3 dBm; the aim of -5 dBm is not met.
 
 .. image:: twotone.png
 
@@ -249,33 +332,55 @@ model beside it.
      - IIP3, model (dBm)
    * - 0
      - ST off, grounded gate
-     - 2.41
-     - 3.00
+     - 1.33
+     - 2.17
    * - 2
      - low offset
-     - 5.83
-     - 7.55
+     - 5.07
+     - 6.84
+   * - 3
+     -
+     - no value, see below
+     - 8.51
    * - 4
-     - 
-     - 8.31
-     - 12.29
+     -
+     - 7.36
+     - 9.29
+   * - 6
+     -
+     - 8.09
+     - 8.75
    * - 8
      - default
-     - 10.37
-     - 11.96
+     - 7.96
+     - 7.90
+   * - 11
+     -
+     - no value, see below
+     - 7.19
    * - 12
-     - 
-     - 10.15
-     - 10.00
+     -
+     - 7.46
+     - 7.05
    * - 15
      - highest offset
-     - 9.81
-     - 9.59
+     - 7.19
+     - 6.82
 
-IIP3 rises up to code 7 and stays within 0.6 dB from code 7 to code 15, so
-the default code needs no trim at the four corners. The model puts a peak of
-14.8 dBm at code 5, where the transistors give 9.1 dBm. Outside codes 3 to 7
-it is within 1.6 dB of the transistors.
+IIP3 peaks at 8.09 dBm at code 6 and stays within 0.9 dB of it from code 5
+to code 15, so the default code needs no trim. At codes 3 and 11 the
+two-tone transient stopped at its first step (ngspice: timestep too small
+at the branch of the code0 source), so those codes have no transistor
+figure; a scratch rerun of code 3 with the gear method ran through, and
+the bench is unchanged. The model puts its peak of 9.29 dBm at code 4,
+1.9 dB above the transistors, and is within 0.45 dB of them from code 7 up
+(``make linearity``, the plot below).
+
+IIP3 depends on the tone level: at code 8 it is 9.45 dBm at -35 dBm per
+tone, 11.37 dBm at -30 dBm, 7.96 dBm at the specified -25 dBm and 2.29 dBm
+at -20 dBm, where fifth-order terms take over from the cancelled third.
+The model, a fifth-order evaluation at each level, stays near 7.9 dBm and
+misses this.
 
 .. image:: linearity.png
 
@@ -285,9 +390,12 @@ from ``make linearity`` on the extracted core.
 7 Application circuit
 =====================
 
-The amplifier needs the parts below on the board or in the package. The
-coils are modelled as lumped inductors with a series loss resistor set from
-their Q at 915 MHz, because the kit has no inductor model.
+Only Lg and the input DC block are board parts; every other coil is on chip,
+outside the drawn core, and has no pad of its own. The coils are modelled as
+lumped inductors with a series loss resistor set from their Q at 915 MHz,
+because the kit has no inductor model. The model has no shunt capacitance,
+so it carries no self-resonance and no substrate loss; that is a limit of
+every figure in this datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -303,13 +411,13 @@ their Q at 915 MHz, because the kit has no inductor model.
      - board, between the DC block and rfin
    * - Degeneration Ls
      - 2.6 nH, Q 10
-     - from the common source pad to vss
+     - on chip, outside the core, from the common source to vss
    * - Trap coil
-     - 3 nH, Q 10, in series with 13.9 ohm and 2.52 pF on chip
-     - from the common source to vss
+     - 3 nH, Q 10, in series with 13.9 ohm and 2.52 pF
+     - on chip, outside the core, from the common source to vss
    * - Drain coil Ld
      - 15 nH, Q 10
-     - from vdd to out
+     - on chip, outside the core, from vdd to out
    * - Supply bond wire
      - 1 nH, 0.1 ohm
      - package
@@ -318,16 +426,18 @@ their Q at 915 MHz, because the kit has no inductor model.
      - into iref
 
 The 300 pF damped MOS decap, the tank capacitors, the output DC block and
-the 3 ohm series resistor at rfout are on chip.
+the 3 ohm series resistor at rfout are on chip as well.
 
 8 Layout
 ========
 
-The drawn core is 103.27 x 88.43 um (9132 um2), drawn by
+The drawn core is 105.07 x 93.79 um (9854 um2), drawn by
 ``layout/lna_core.tcl`` in Magic from the kit's device generators. MT is one
 row of 30 units with MR at its centre and dummies at both ends, and ST is one
-row of 24 units with SR at its centre. DRC is clean in KLayout and Magic and
-LVS matches (``signoff run signoff/lna_core.toml``, 2026-12-23).
+row of 36 units with SR at its centre. The thick-oxide MC is two cells of 40
+fingers, one beside each row. Every MT and ST finger is contacted at both
+ends. DRC is clean in KLayout and Magic and LVS matches (``signoff run
+signoff/lna_core.toml``, 2026-12-23, SIGNOFF PASS).
 
 .. image:: lna_core_layout.png
 
@@ -352,38 +462,39 @@ core, from ``make model`` (2026-12-23).
      - NF model (dB)
      - NF transistors (dB)
    * - tt
-     - 11.96
-     - 10.37
-     - 12.46
-     - 12.63
-     - 1.45
-     - 2.79
+     - 7.90
+     - 7.96
+     - 12.24
+     - 12.42
+     - 1.66
+     - 3.36
    * - ss_cold
-     - 10.82
-     - 9.25
-     - 12.73
-     - 12.83
-     - 1.19
-     - 2.23
+     - 7.35
+     - 7.37
+     - 12.66
+     - 12.79
+     - 1.38
+     - 2.74
    * - ss_hot
-     - 9.83
-     - 8.78
-     - 11.38
-     - 11.52
-     - 1.88
-     - 3.59
+     - 7.56
+     - 7.44
+     - 11.13
+     - 11.29
+     - 2.16
+     - 4.33
    * - ff_cold
-     - 9.13
-     - 10.03
-     - 13.25
-     - 13.47
-     - 1.03
-     - 1.99
+     - 4.73
+     - 6.19
+     - 12.97
+     - 13.19
+     - 1.18
+     - 2.38
 
-The IIP3 error is 1.59 dB at tt, against the specification's limit of 3 dB.
-The model's NF leaves out the tank coil, the gate feeds and MC and takes the
-long-channel gamma, so it reads 1.0 to 1.7 dB low. In 20 fixed-seed mismatch
-samples at tt on the extracted core the model gives 11.3 to 15.5 dBm, every
-sample above the specification's -8 dBm. The mismatch samples are drawn on
-the extracted core, whose capacitance-only extraction leaves the DC sweeps as
-the schematic has them.
+The IIP3 error is 0.06 dB at tt, against the specification's limit of 3 dB,
+and 1.46 dB at ff_cold. The model's NF leaves out the tank coil, the gate
+feeds, the gate resistance and MC and takes the long-channel gamma, so it
+reads 1.2 to 2.2 dB low. In 20 fixed-seed mismatch samples at tt on the
+extracted core (``signoff run``, 2026-12-23) the model gives 7.51 to
+8.36 dBm, every sample above the specification's -8 dBm. The mismatch
+samples are drawn on the extracted core, whose capacitance-only extraction
+leaves the DC sweeps as the schematic has them.

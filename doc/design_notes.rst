@@ -164,9 +164,19 @@ tone on at 2.0 us.
   device at 8/1 has a threshold near 1.0 V and left no headroom for the legs.
 - With every leg off, PMOS leakage turned the follower on, so code 0 pulls
   the follower input down as well as vbst.
-- The kit's ESD diodes get near 1e-11 ohm of series resistance at these
-  areas in ngspice, which put the DC level of rfin 100 mV off. Their
-  instances set rs_int to restore 20 to 33 ohm.
+- The kit's ESD diodes take rs_int in m^2 units, so at area=30 they get
+  3e-11 ohm in series. A scratch operating point of the whole amplifier at
+  tt with the kit default puts rfin at 0.741 V against 0.831 V, and the
+  supply current at 1.49 against 3.20 mA: the 10 kohm feed carries 5.4 uA
+  into rfin that neither diode draws (both pass about 1 pA), an error of
+  the solution and not a leakage. rs_int=981 and 600 (33 and 20 ohm) give
+  the right point, and so does 0.098 (3 milliohm). An earlier form of this
+  note said that rs_int restores the diodes' series resistance for the
+  signal; it does not. A scratch .ac of the diode at tt gives
+  63.1 - j5514 ohm with and without it. The instances keep rs_int for the
+  DC point alone, and their comments say so. A first redraw of the
+  thick-oxide cascode dropped rs_int on that reading, and its extracted run
+  failed power, gain and NF at every corner until rs_int came back.
 - With 400 ohm at the drain, the two-tone peak at the cascode drain reached
   0.49 V. The tap presents 370 ohm instead, for 0.13 dB less gain.
 - The decap is 304 pF with 0.7 ohm of damping, since 200 pF already leaves
@@ -436,9 +446,10 @@ tone gain 11.8 to 13.2 dB and the idle output below 0.003 mV peak to peak.
 =============
 
 ``layout/lna_core.tcl`` draws the core in Magic from the kit's device
-generators, 103.27 x 88.43 um (9132 um2). MT is one row of 30 units with MR
-at its centre and dummies at both ends, ST is one row of 24 units with SR at
-its centre and dummies, and MC sits beside MT. The first drawing routed out
+generators. The first drawing, with the 1.8 V cascode, was 103.27 x 88.43 um
+(9132 um2). MT is one row of 30 units with MR at its centre and dummies at
+both ends, ST is one row of 24 units with SR at its centre and dummies, and
+MC sits beside MT. The first drawing routed out
 and the cascode node through shared channels. That left 36 fF between them
 and 73 fF between src and the cascode node, which cost mu near 6 GHz (note
 9). MC now takes its source strips up to a cas bus and its drain strips down
@@ -452,22 +463,28 @@ before and after.
 
    * - Net pair
      - First drawing (fF)
-     - Now (fF)
+     - Rewired (fF)
+     - Thick MC (fF)
    * - out to cas
      - 35.8
      - 6.9
+     - 33.3
    * - src to cas
      - 73.1
      - 29.7
+     - 39.6
    * - rfin to cas
      - 13.6
      - 12.4
+     - 12.6
    * - rfin to src
      - 14.0
      - 13.3
+     - 15.6
    * - cas, every pair
      - 146.2
      - 65.0
+     - 137.3
 
 Two failures met while drawing are worth keeping. The kit's MIM generator
 clamps w and l to 30 um, so the 45 um bias capacitor is drawn with wmax and
@@ -480,9 +497,21 @@ interleaved MT and ST units and cannot be routed away. The extraction is of
 capacitance only, so the resistance of the cas strips (near 10 ohm by hand,
 mostly local interconnect) and of the src straps is not simulated.
 
-On the extracted core the improvement over code 0 at tt is 7.96 dB against
+On the extracted core the improvement over code 0 at tt was 7.96 dB against
 8.17 dB on the schematic (bench ``mgtr``, 2026-12-23), and 7.2 to 7.9 dB at
 the other corners.
+
+The thick-oxide cascode (section 14) redrew the core at 105.07 x 93.79 um
+(9854 um2, ``signoff run signoff/lna_core.toml`` of 2026-12-23). MC is two
+cells of 40 fingers of nfet_g5v0d10v5, one beside each of the MT and ST
+rows, ST grew to 36 units, and the MT and ST gates are contacted at both
+ends of every finger (section 15), with the src straps on an m2 bus. The
+third column of the table above holds its extraction from the same run. The
+33.3 fF from out to cas is put down to the MC fingers, whose 10 um drain and
+source strips alternate 80 times; that is an estimate, as the extraction
+does not say where each coupling lies. The lowest mu stays
+at 1.0086 or more at every corner with the 3 ohm at rfout (row
+``stability``, signoff run 2026-12-23).
 
 12 Volterra model
 =================
@@ -627,3 +656,197 @@ the fitted a1 of MT came out slightly negative in 8 of the 20 samples, the
 model's channel noise term went negative and its NF raised a math error, so
 those runs gave no value. The noise term now takes the magnitude of each
 a1, and the check catches the fault in all 20 samples.
+
+14 Thick-oxide cascode
+======================
+
+A 915 MHz tone stepped on the extracted core at ff_cold took the drain of
+the 1.8 V cascode to 3.18 V from its source and 2.55 V from its gate at
+0 dBm, and the cascode node to -0.22 V. Its drain to bulk already reaches
+2.4 V at -25 dBm per tone, since out sits at vdd. No clamp on out can hold
+a 1.8 V MC inside 1.98 V and still give an input P1dB of -10 dBm, because
+that P1dB needs about 1.4 V peak on out, and vdd plus 1.4 V less the
+cascode node is over 1.98 V at ff_cold. MC is therefore a thick-oxide
+nfet_g5v0d10v5 (5.5 V gate, 10.5 V drain), whose gate stays on vdd.
+
+The first attempts lost most of the IIP3 improvement. They were scratch runs
+of bench ``mgtr`` on the schematic at tt, with the tank retuned for each
+drain capacitance, and the next table holds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Improvement at tt (dB)
+     - Note
+   * - 1.8 V MC, 32 x 3.33/0.15 (before)
+     - 8.01
+     - drain to bulk over 1.98 V at ff_cold
+   * - nfet_g5v0d10v5, 200 to 1200 um, L 0.5 to 1.0
+     - 3.4 to 5.4
+     - cascode node 0.73 V at tt, 0.49 V at ss_cold for 800 um
+   * - The same with its bulk on its source (deep n-well)
+     - 3.3 to 3.7
+     - the drain junction couples out into the cascode node
+   * - 1.8 V MC under a 5 V native nfet_05v0_nvt, gate on vdd
+     - 0.4 (IIP3 -5.9 dBm)
+     - the native source sits near 1.45 V, above the out trough
+   * - nfet_g5v0d10v5 800 um, ST at 32 units, Cc unchanged
+     - 6.18
+     -
+   * - nfet_g5v0d10v5 800 um, ST at 36 units, Cc 9.6 pF
+     - 7.05
+     - adopted
+
+Two scratch runs found the cause. With out held at vdd and the drain current
+read through a 0 V source, the thick cascode gives 9.5 dB and the 1.8 V one
+only 4.7 dB. With 250 ohm across the tank, which cuts the swing on out by
+about 6 dB, the thick cascode gives 9.7 dB and the 1.8 V one 6.6 dB. The
+static drain dependence is not the cause, since the thick device moves its
+source by 0.030 V per volt of drain at tt against 0.066 for the 1.8 V one.
+The 1.8 V cascode returned an out-side term that offset part of the source
+residual, and the thick one returns a different one. A denser ST restores
+the balance. The ST array grew from 24 to 36 units with Cc raised from 6.4
+to 9.6 pF to keep k near 0.94.
+
+The denser ST costs NF through the input match. The next table holds the
+scratch runs at 36 units (improvement at tt, NF and S11 at ss_hot, both on
+the schematic before the gate resistance was added).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Improvement (dB)
+     - NF ss_hot (dB)
+     - S11 ss_hot (dB)
+   * - ST 36, Lg 20 nH, Ls 2.6 nH (adopted)
+     - 7.05
+     - 3.94
+     - -11.0
+   * - ST 40, Cc 10.7 pF
+     - 7.31
+     - 4.04
+     - -10.5
+   * - ST 44, Cc 11.7 pF
+     - 7.41
+     - 4.13
+     - -10.1
+   * - ST 36, Lg 18 nH
+     - 6.36
+     - 3.68
+     - -12.7
+   * - ST 36, Lg 22 nH
+     - 7.67
+     - 4.31
+     - -8.7
+   * - ST 36, Ls 2.3 nH
+     - 6.29
+     - 3.84
+     - -9.4
+   * - ST 36, Ls 2.9 nH
+     - 7.26
+     - 4.06
+     - -12.8
+
+Lg at 18 nH would give the NF margin but leaves about 0.3 dB between the
+extracted improvement and its limit of 6 dB, which the mismatch samples
+take. The design keeps 20 nH.
+
+On the extracted core with the gate resistance (``signoff run
+signoff/gavlna.toml``, 2026-12-23) the improvement at tt is 6.64 dB, 6.42 to
+6.88 dB over 20 mismatch samples, and IIP3 is 6.19 to 7.96 dBm over the
+corners against 10.37 dBm at tt with the 1.8 V cascode. At 0 dBm the worst
+MC pair is 4.74 V from drain to bulk at ff_cold, within the device's
+ratings, and input P1dB is -8.1 to -7.3 dBm.
+
+15 Gate resistance
+==================
+
+The MT and ST arrays are contacted at both ends of every finger, so the
+distributed gate is R_sq W / (12 L) a finger with the two ends' contacts in
+parallel. MT has two contacts an end and ST one, since its spread 0.33 um
+poly head takes no second. At the high-R corner (53.5 ohm/sq, 214 ohm a
+contact) MT gives 3.9 ohm (62.4 ohm of poly and 53.5 ohm of contacts a
+finger, 30 fingers) and ST 13.5 ohm (380 and 107 ohm a finger, 36 fingers),
+against 11.9 and 43 ohm with contacts on one end. MR, SR and the dummies are
+contacted on top only, because they take their strips out through the
+bottom and carry DC alone.
+
+Each value stands in gavlna.spice as a res_generic_po between the input
+network and the core's gate nets, sized for the high-R corner, so it follows
+the res corner that signoff swaps in. The metal feeds along the rows are not
+counted. The drawn core grew to 105.07 x 93.79 um, and the bottom gate straps
+doubled the wiring capacitance on rfin to 30 fF.
+
+16 Noise figure margin
+======================
+
+With the gate resistance in place, ``signoff run signoff/gavlna.toml`` of
+2026-12-23 on the extracted core gives an NF of 4.33 dB at ss_hot, inside
+the limit of 4.5 dB but over the 4.0 dB that the project row ``nf_margin``
+keeps as margin for the estimated gate resistance. A scratch ``.noise`` of
+that run's ss_hot deck, with the contributions summed in power, splits the
+added noise as follows: the MT array 65 %, the thick-oxide MC 8.1 %, the ST
+array 7.6 %, the loss of Lg 5.5 %, the loss of Ld 4.0 %, the two gate
+resistors 3.4 %, the trap resistor 1.7 %, the loss of Ls 1.5 % and the gate
+feeds 2.3 %. Against the amplifier with the 1.8 V cascode (3.59 dB), the
+denser ST and its larger Cc cost about 0.3 dB through the input network,
+the thick MC about 0.15 dB and the gate resistance about 0.2 dB.
+
+The attempts below were scratch runs on the schematic with the gate
+resistance: NF from bench ``noise`` at ss_hot and the improvement from bench
+``mgtr`` at tt. The schematic reads 0.19 dB lower in NF than the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - NF ss_hot (dB)
+     - Improvement tt (dB)
+     - Note
+   * - As built, ST 36, MC 80 units, Lg 20 nH
+     - 4.14
+     - 6.79
+     -
+   * - 1. MC at 60 units (600 um), tank retuned
+     - 4.12
+     - 6.73
+     - MC's own noise was not the lever
+   * - 2. Lg 18 nH with ST 44 and Cc 11.7 pF
+     - 4.06
+     - 6.32
+     - the improvement falls faster than the NF
+   * - 3. MT at 34 units, 3.4 mA
+     - 4.39
+     - 5.55
+     - the larger gate moves the match, S11 -10.8 dB at ss_hot
+   * - 3b. MT at 34 units with ST 40
+     - 4.49
+     - 5.78
+     -
+
+NF rises through the band at every corner (``make plots``, 2026-12-23: at
+ss_hot 4.22 dB at 905 MHz and 4.45 dB at 925 MHz), so the input network's
+noise match lies below the band. A smaller Lg moves it up, which is why
+attempt 2 gains NF, but the same retuning changes the swing that reaches
+ST through Cc and costs the improvement.
+
+No attempt lowers the NF by the 0.33 dB needed without taking the
+improvement under its limit of 6 dB, since the ST density that restores the
+improvement under the thick cascode is what loads the input. ``nf_margin``
+therefore stays unmet in ``signoff/pending`` with its best figure, 4.33 dB at
+ss_hot on the extracted core; the specification's own limit of 4.5 dB is
+met at every corner.
+
+17 Code sweep runs that stopped
+===============================
+
+``make linearity`` of 2026-12-23 on the extracted core gave no transistor
+figure at codes 3 and 11: the two-tone transient stopped at its first step
+with "timestep too small" at the branch of the code0 source, after a normal
+operating point. The other 14 codes ran. A scratch rerun of the code 3 deck
+with ``method=gear`` ran through. The bench is unchanged, since the signed
+rows run at code 8, where every corner ran; the target now runs all its
+sweeps, prints the failed runs, names them on the plot and then fails.

@@ -43,7 +43,7 @@ each failing case, its severity, the fix and the test or run that covers it.
      - major
      - The model evaluates the swept I(V) at the test amplitude up to fifth
        order, and the default code is chosen on the transient.
-     - Row ``model_agreement`` (1.59 dB at tt, signoff run 2026-12-23) and
+     - Row ``model_agreement`` (0.06 dB at tt, signoff run 2026-12-23) and
        ``test_quintic_at_the_test_amplitude`` in ``tests/test_model.py``
    * - R4
      - A common-offset sweep ignores the Cc divider, so the model sees all of
@@ -72,8 +72,8 @@ each failing case, its severity, the fix and the test or run that covers it.
      - major
      - The model-moving fault is chosen by computing its shift on a clean
        copy first (design notes, section 13). A code-leg slip moved the model
-       only from 12.0 to 8.7 dBm, and the MT gate feed on vss moves it to
-       -22.2 dBm.
+       only from 12.0 to 8.7 dBm, and the MT gate feed on vss moved it to
+       -22.2 dBm with the 1.8 V cascode and to -22.1 dBm with the thick one.
      - Fault ``mt_feed_to_vss`` on row ``mismatch_yield``, caught in the
        ``faults`` check (signoff run 2026-12-23)
    * - R8
@@ -127,8 +127,10 @@ with the check that catches each.
      - major
      - MT lengthened to 0.7 um (30 x 9.8/0.7) and ST run at 0.63 uA/um
        (24 x 12.8/0.15), with Cc 6.4 pF, Cex a 20 fF trim, Ls 2.6 nH and
-       Lg 20 nH. The improvement at tt is 8.2 dB on the schematic and 7.7 dB
-       on the extracted core.
+       Lg 20 nH. The improvement at tt was 8.2 dB on the schematic and
+       7.7 dB on the extracted core; with the thick-oxide cascode of W1 it
+       is 6.64 dB on the extracted core, with ST at 36 units and Cc at
+       9.6 pF (signoff run 2026-12-23).
      - Row ``mgtr_improvement`` on the extracted core, ``make linearity``
        (IIP3 against code and input power)
    * - V2
@@ -137,7 +139,9 @@ with the check that catches each.
        extraction and mismatch each take most of the margin.
      - major
      - The margin of V1, and rows of 20 fixed-seed mismatch samples on the
-       transistors. On the extracted core the samples give 7.47 to 8.12 dB.
+       transistors. On the extracted core the samples gave 7.47 to
+       8.12 dB, and give 6.42 to 6.88 dB with the thick-oxide cascode
+       (signoff run 2026-12-23).
      - Rows ``mismatch_iip3`` and ``mismatch_improvement`` (bench ``mgtr``),
        ``mgtr_improvement`` on the extracted core
    * - V3
@@ -192,8 +196,10 @@ with the check that catches each.
      - With the cascode node held by an ideal source the null is sharp
        (13.9 dBm at code 2), so the drain part sets the plateau. The longer MT
        lowers it, and the lower ST density keeps the null near code 8 at every
-       corner. MC stays at 32 units, since 60 units lost 2.3 to 3.3 dB at
-       ss_hot and ff_cold. Attempts are recorded in the design notes.
+       corner. The 1.8 V MC stayed at 32 units, since 60 units lost 2.3 to
+       3.3 dB at ss_hot and ff_cold; the thick-oxide MC of W1 moved the
+       balance again, and ST grew to 36 units. Attempts are recorded in the
+       design notes.
      - Bench ``mgtr`` at every corner (design notes), rows
        ``mgtr_improvement`` and ``model_agreement``. The model carries the
        cascode node, the common source and MC (design notes, section 12)
@@ -204,7 +210,10 @@ with the check that catches each.
        nearly lossless.
      - major
      - out and cas rewired apart (6.9 fF), and 3 ohm of poly in series at
-       rfout. The lowest mu is now near 1.009 at 0.1 GHz at every corner.
+       rfout. The lowest mu was then near 1.009 at 0.1 GHz at every corner.
+       The thick-oxide cascode (W1) brings out to cas back to 33.3 fF
+       inside its fingers, and mu stays at 1.0086 or more (signoff run
+       2026-12-23).
      - Row ``stability`` at every corner and at the added corner
        ``ss_hot_low_rc``, ``make crossings``
    * - E2
@@ -231,14 +240,14 @@ with the check that catches each.
        1.6 dB), ``make linearity``
    * - F1
      - Planted: the far end of the MT gate feed on vss
-       (``tests/faults/mt_feed_to_vss.patch``). The model's IIP3 falls to
-       -22.2 dBm in every mismatch sample.
+       (``tests/faults/mt_feed_to_vss.patch``). On a patched copy at tt the
+       model's IIP3 falls from 7.9 to -22.1 dBm.
      - planted
      - None, a deliberate test bug applied to a copy.
      - ``faults`` check, row ``mismatch_yield`` (signoff run 2026-12-23)
    * - F2
      - Planted: Ls entered as 0.26 nH (``tests/faults/ls_decade_low.patch``).
-       S11 moves to -2.5 dB.
+       On a patched copy at tt S11 moves from -10.5 to -2.7 dB.
      - planted
      - None, a deliberate test bug applied to a copy.
      - ``faults`` check, row ``s11`` at every corner (signoff run 2026-12-23)
@@ -249,3 +258,72 @@ with the check that catches each.
      - planted
      - None, a deliberate test bug applied to a copy.
      - ``faults`` check of ``signoff/lna_core.toml``, item ``lvs``
+
+3 Findings on the amplifier as built
+====================================
+
+The amplifier as signed off was reviewed again on its extracted core, by
+stepped-tone and schematic scratch runs. The table below holds findings W1,
+W2 and W4 in the same form; W3 and W5 are not mended yet. Case D1 is a
+reading of the first redraw that the runs showed to be wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - A 915 MHz tone stepped on the extracted core at ff_cold took the 1.8 V
+       cascode's drain to source to 2.09 V at -10 dBm and 3.18 V at 0 dBm,
+       its drain to gate to 2.55 V and the cascode node to -0.22 V at 0 dBm,
+       against 1.98 V for the 1.8 V devices.
+     - major
+     - MC is a thick-oxide nfet_g5v0d10v5 (80 x 10/0.5, rated 5.5 V and
+       10.5 V drain), and the absolute maximum RF input is 0 dBm. A clamp on
+       out could not hold a 1.8 V MC and give -10 dBm of P1dB. The thick
+       cascode lost part of the improvement, which ST at 36 units and Cc at
+       9.6 pF restore (design notes, section 14). At 0 dBm the worst MT or
+       ST pair is 1.54 V (MT gate to bulk), MC 4.74 V (drain to bulk) and
+       the ESD diodes 1.80 V, all at ff_cold; P1dB is -8.1 to -7.3 dBm.
+     - Bench ``compression`` and rows ``stress``, ``stress_hv``,
+       ``stress_esd`` and ``p1db`` at every corner on the extracted core
+       (signoff run 2026-12-23); ``tests/test_compression.py``
+   * - W2
+     - The capacitance-only extraction and nfet_01v8 carry no gate
+       resistance; with one-sided contacts, about 12 ohm for MT and 70 ohm
+       for ST at high R would put the extracted NF at ss_hot near 4.3 dB.
+     - major
+     - Every MT and ST finger is contacted at both ends. The arrays' gate
+       resistance, 3.9 and 13.5 ohm at high R from the drawn squares and
+       contacts, stands at the top level as two poly resistors that follow
+       the res corner (design notes, section 15). NF at ss_hot is 4.33 dB
+       on the extracted core, inside 4.5 dB. The 0.5 dB margin is not met
+       after three recorded attempts (design notes, section 16).
+     - Rows ``nf`` and ``gain`` at every corner, project row ``nf_margin``,
+       listed unmet in ``signoff/pending`` (signoff run 2026-12-23)
+   * - W4
+     - The datasheet put Ls and Ld on board or package pads that the design
+       does not have, while the specification and the netlists have them as
+       on-chip coils outside the drawn core.
+     - minor
+     - The datasheet's application circuit, the README and both block
+       diagrams place Ls, the trap coil and Ld on chip outside the core and
+       only Lg and the DC block on the board. The datasheet states that the
+       coil model has series loss and no shunt capacitance.
+     - Read against ``spice/gavlna.spice``, ``spice/input_match.spice``,
+       ``spice/tank.spice`` and ``benches/board.spice``
+   * - D1
+     - A scratch .ac of the ESD diode gives the same impedance with and
+       without rs_int, which was read as rs_int doing nothing. Dropping it
+       put rfin 91 mV low at tt and the supply power at 2.09 mW on the
+       extracted core, and failed gain and NF at every corner.
+     - major
+     - rs_int stays on both diodes, for the DC point alone; the kit default
+       of 3e-11 ohm at this area leaves 5.4 uA of error current at rfin
+       (design notes, section 6).
+     - Rows ``power``, ``function`` and ``gain`` (signoff run 2026-12-23);
+       scratch operating points with and without rs_int
