@@ -106,7 +106,8 @@ gates of MT and ST are taken behind their gate resistance.
      - 1.54 V, MT gate to bulk, ff_cold
    * - MC (nfet_g5v0d10v5), gate to any terminal
      - 5.5 V
-     - 4.74 V drain to bulk, ff_cold, held to 5.5 V by the row
+     - at most 4.74 V, the largest pair of all, which is drain to bulk at
+       ff_cold; the row holds every pair of MC to 5.5 V
    * - MC, drain to source and to bulk
      - 10.5 V
      - the same 4.74 V

@@ -790,9 +790,11 @@ that run's ss_hot deck, with the contributions summed in power, splits the
 added noise as follows: the MT array 65 %, the thick-oxide MC 8.1 %, the ST
 array 7.6 %, the loss of Lg 5.5 %, the loss of Ld 4.0 %, the two gate
 resistors 3.4 %, the trap resistor 1.7 %, the loss of Ls 1.5 % and the gate
-feeds 2.3 %. Against the amplifier with the 1.8 V cascode (3.59 dB), the
-denser ST and its larger Cc cost about 0.3 dB through the input network,
-the thick MC about 0.15 dB and the gate resistance about 0.2 dB.
+feeds 2.3 %. Against the amplifier with the 1.8 V cascode (3.59 dB
+extracted), schematic scratch runs at ss_hot put about 0.3 dB on the denser
+ST and its larger Cc (3.62 to 3.94 dB), about 0.15 dB on the thick MC (3.47
+to 3.62 dB, 600 um with ST at 24 units) and about 0.2 dB on the gate
+resistance (3.94 to 4.14 dB).
 
 The attempts below were scratch runs on the schematic with the gate
 resistance: NF from bench ``noise`` at ss_hot and the improvement from bench

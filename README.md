@@ -32,7 +32,7 @@ The pins of the IP are listed in the next table.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| rfin | input | 0.82 V DC at tt | RF input, to the MT gate through its gate resistance, from the board's Lg and DC block |
+| rfin | input | 0.82 V DC at tt (bench transient, extracted core) | RF input, to the MT gate through its gate resistance, from the board's Lg and DC block |
 | rfout | output | AC coupled | RF output into 50 ohm |
 | iref | input | 100 uA into the pin | reference current, on the same supply |
 | code3..code0 | input | static CMOS levels | secondary bias code, 0 turns the secondary off, default 8 |
@@ -67,7 +67,7 @@ In 20 fixed-seed mismatch samples at tt in the same run, IIP3 at code 8 is 7.79 
 
 The absolute maximum RF input is 0 dBm. Bench `compression` steps a 915 MHz tone from -30 dBm to 0 dBm in 240 ns steps, checks that the gate biases have settled at every step, and takes the stress over the last 50 periods at 0 dBm, where the worst pairs are MT gate to bulk, MC drain to bulk (rated 10.5 V; the row holds it to 5.5 V) and the high ESD diode, all at ff_cold. The aim of -5 dBm for P1dB is not met. Compared with the 1.8 V cascode of the first sign-off (IIP3 10.37 dBm at tt, NF 3.59 dB at ss_hot), the thick cascode and the gate resistance cost about 2.4 dB of IIP3 at tt and 0.7 dB of NF at ss_hot (doc/design_notes.rst, sections 14 to 16).
 
-The drawn core is 105.07 x 93.79 um (9854 um2). `signoff run signoff/lna_core.toml` passes DRC (KLayout deck and Magic full rules) and LVS, holds the pair current over the corners, and catches its planted layout fault, a replica MR drawn as two full units.
+The drawn core is 105.07 x 93.79 um (9854 um2, `make layout`). `signoff run signoff/lna_core.toml` passes DRC (KLayout deck and Magic full rules) and LVS, holds the pair current at 3.11 to 3.31 mA over the corners (extracted core, 2026-12-23), and catches its planted layout fault, a replica MR drawn as two full units.
 
 ![The drawn core](doc/lna_core_layout.png)
 
