@@ -6,7 +6,8 @@ PYTHON_EXE ?= python3
 SIGNOFF    ?= signoff
 CONFIG     := signoff/gavlna.toml
 CORNERS    := tt ss_cold ss_hot ff_cold
-BENCHES    := ac noise stability transient twotone mgtr loopgain compression
+BENCHES    := ac noise stability transient twotone mgtr loopgain compression \
+              mixer_transient mixer_twotone mixer_ac mixer_noise mixer_loopgain frontend frontend_noise
 JOBS       ?= $(shell nproc)
 CROSSED    := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc
 SHORT      := ac stability transient mgtr loopgain
@@ -25,11 +26,14 @@ all: sim
 # Design runs
 # ============================================================================
 # Main benches at typical, one table, mismatch rows left out
+# The table is printed even when a row is missed; the target then fails.
 sim: build/gds/lna_core.gds
 	@mkdir -p build
-	@$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim \
-	    > build/sim.log 2>&1 || { cat build/sim.log; exit 1; }
-	@$(PYTHON) tools/sim_table.py $(CONFIG) build/sim/spec/values.csv
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim \
+	    > build/sim.log 2>&1 || { grep -E '^row .*(missed|not measured)' build/sim.log; status=1; }; \
+	$(PYTHON) tools/sim_table.py $(CONFIG) build/sim/spec/values.csv || status=1; \
+	exit $$status
 
 # DC sweeps of MT and ST about their operating points, every corner
 sweeps:

@@ -499,3 +499,68 @@ extracted core (``signoff run``, 2026-12-23) the model gives 7.51 to
 8.36 dBm, every sample above the specification's -8 dBm. The mismatch
 samples are drawn on the extracted core, whose capacitance-only extraction
 leaves the DC sweeps as the schematic has them.
+
+10 Mixer, first cut
+===================
+
+gavmix is the double-balanced MGTR Gilbert mixer with a tuned load that
+follows the amplifier. Its RF pins take the amplifier's output through a
+board image filter and a lumped balun, its LO pins take 870 MHz in
+antiphase at 0 dBm a side, and its 45 MHz IF drives the next stage directly.
+It has its own iref and code pins. The first cut is a schematic with
+estimated wire loads; its core is not drawn yet.
+
+The mixer's figures from ``signoff run`` of 2026-12-23 (schematic) are
+listed in the next table, as worst over tt, ss_cold, ss_hot, ff_cold and
+ss_hot_low_rc unless a corner is named. The noise figures are estimates
+from .noise with the quad held in one state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Limit
+   * - Conversion gain
+     - -40 dBm at 915 MHz, IF over the available RF voltage
+     - 7.18 dB (10.35 dB at tt)
+     - 6 dB or more
+   * - Supply power
+     - LO on, bias included, tt
+     - 6.22 mW
+     - 7.2 mW or less
+   * - IF common mode
+     - LO on
+     - 0.50 to 0.66 V
+     - 0.5 to 0.8 V
+   * - IIP3 at the RF source
+     - 910 and 920 MHz, -12.5 dBm per tone
+     - 4.07 dBm (5.60 dBm at tt), unmet
+     - +5 dBm or more
+   * - IIP3 over code 0
+     - same, tt
+     - -1.12 dB, unmet
+     - 5 dB or more
+   * - S11 through the balun
+     - 902 to 928 MHz
+     - -20.1 dB
+     - -10 dB or less
+   * - LO port reflection
+     - 857 to 883 MHz, ports in antiphase, LO off
+     - -17.8 dB
+     - printed
+   * - LO at the RF source
+     - 0 dBm LO
+     - -132 dBm
+     - -50 dBm or less
+   * - SSB noise figure, estimate
+     - image band doubled
+     - 18.4 to 22.8 dB, unmet
+     - 14 dB or less
+
+The cascade at tt, with each block at its own iref and code 8, gives 21.7 dB
+of conversion gain and -5.64 dBm of IIP3 at the amplifier's input, against
+20 dB and -6 dBm. Its SSB noise estimate, with the 825 MHz band taken
+through the amplifier and the board filter, is 9.72 dB against 6 dB. The
+mixer's design and its failures are in the design notes, section 18.

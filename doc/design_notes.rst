@@ -852,3 +852,111 @@ operating point. The other 14 codes ran. A scratch rerun of the code 3 deck
 with ``method=gear`` ran through. The bench is unchanged, since the signed
 rows run at code 8, where every corner ran; the target now runs all its
 sweeps, prints the failed runs, names them on the plot and then fails.
+
+18 Mixer, first cut
+===================
+
+gavmix is the double-balanced form of the MGTR mixer (Kim, Kim and Lee,
+"Highly Linear Receiver Front-End Adopting MOSFET Transconductance
+Linearization by Multiple Gated Transistors", Section III). Each half of the
+transconductor is 10 units of the amplifier's MT unit (9.8/0.7 um, 100 uA a
+unit from the mixer's own bias_main) and 12 units of its ST unit (12.8/0.15
+um) behind a 3.2 pF Cc2, so ST2 runs at the amplifier's current density at
+the same code. Each half returns through a 4 x 10/0.15 um cascode to node A,
+which a 22 nH coil of Q 10 holds at vdd and a 0.88 pF capacitor tunes to
+915 MHz. The RF current folds through 4 pF into the sources of a PMOS quad
+(pfet_01v8_lvt, 16 x 5/0.35 um a switch), whose DC current comes from PMOS
+tails of 0.55 mA a side. The IF loads are 1.09 kohm and 0.5 pF a side. The
+RF pins are terminated in 25 ohm each and AC coupled to the gates; the LO
+pins in 50 ohm each, coupled to the switch gates through 3.2 pF and biased
+at 0.35 of vdd through 5 kohm.
+
+The failures met on the way to the first cut, each from scratch runs at tt
+on the schematic, are listed below with their cause and fix.
+
+The first transient gave a conversion gain of 1.8 dB. pfet_01v8 at 0.5 um
+needs about 1 V of gate drive, which left the tails 0.37 V; the tails and
+switches became pfet_01v8_lvt, and each switch pair sits in its own n-well
+tied to its sources. The switch gates were then biased at a fifth of vdd.
+Because the quad's sources follow the lower gate, they fall by the LO swing
+at every LO peak, and the switch that is on went into triode with the IF
+near 0.7 V. With the IF shorted in a scratch run the IF current doubled,
+which located the loss. At 0.35 of vdd the gain rose by 3 dB. A wider quad
+(20 units) lost gain to its own capacitance, and twice the LO amplitude
+gained only 0.7 dB, so the switching itself was not the limit. Node A's coil
+grew from 15 to 22 nH and the IF capacitor fell from 1 to 0.5 pF. The first
+cut gives 10.4 dB at tt.
+
+Transients stopped at their first steps with "timestep too small" at the
+ESD diodes, the supply bond wire or a code source, depending on small
+changes to the netlist. Runs without the mixer's ESD diodes went through,
+and so did runs with 1 ohm of diode series resistance (rs_int=30); the kit
+default of 3e-11 ohm and the amplifier's 33 ohm both stopped. The mixer's
+diodes therefore carry rs_int=30. The amplifier's tighter tolerances
+(reltol 1e-5, abstol 1e-14, vntol 1e-8) also stopped the mixer's two-tone
+run, which uses the defaults.
+
+The IF drifted 62 mV in an idle window 0.5 us after the supply ramp, because
+vbmt and the 9 pF MT2 gate nodes behind 10 kohm feeds took about 150 ns a
+time constant to settle. The MT2 feeds are 2.5 kohm, the LO bias divider
+draws 20 uA a side, and the idle window lies 1.5 to 1.7 us after the ramp.
+The idle IF is then 0.49 mV peak to peak at tt but 1.42 mV at ss_cold
+(scratch run, schematic), so ``mixer_quiet`` stands in ``signoff/pending``.
+
+The MGTR cancellation does not show in the mixer. At -12.5 dBm per tone the
+IIP3 at tt is 6.72 dBm at code 0, 6.77 dBm at code 2, 6.42 dBm at code 4 and
+5.60 dBm at code 8 (scratch runs of bench ``mixer_twotone``, schematic),
+while the conversion gain rises with the code from 9.0 dB at code 2 to
+10.1 dB at code 8. The IM3 therefore comes from after the transconductor,
+where more RF current from ST2 makes it worse. The likely source, not yet
+shown by a run, is the quad: the tails carry 0.55 mA a side against a peak
+RF current of about 0.45 mA a half at this level, so the quad's sources come
+near cut-off at the two-tone peaks, and the IF swings about 0.24 V a side.
+Two scratch runs of ``mixer_twotone`` at tt on the schematic tried each part
+of that, as recorded attempts on ``mixer_improvement``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - IIP3, code 8 (dBm)
+     - IIP3, code 0 (dBm)
+     - Improvement (dB)
+     - Conversion gain (dB)
+   * - first cut, tails 0.55 mA, IF 1.09 kohm
+     - 5.60
+     - 6.72
+     - -1.12
+     - 10.1
+   * - 1. tails 0.8 mA, IF 0.75 kohm (same IF common mode)
+     - 8.74
+     - 8.61
+     - 0.13
+     - 8.1
+   * - 2. tails 0.55 mA, IF 0.55 kohm (IF common mode 0.3 V)
+     - 7.13
+     - 8.21
+     - -1.08
+     - 7.8
+
+More tail current raises the IIP3 at both codes by about 2 dB and a smaller
+IF swing by about 1.5 dB, but neither brings out the cancellation, and the
+first costs about 0.9 mW. The first cut keeps its tails and load. ``mixer_iip3``
+and ``mixer_improvement`` stand in ``signoff/pending`` until the quad is
+linear enough for ST2's cancellation to matter.
+
+The SSB NF estimate is 20.5 dB at tt against 14 dB. MT2's channel noise is
+70 % of the output noise at 915 MHz. The 25 ohm terminations put only half
+the source's EMF across the gates, so the transconductor's noise, referred
+to the source, lies about 14 dB above the source's own before the image
+band doubles it. A lower NF needs voltage gain ahead of the gates or a
+noiseless match, which X4 trades against linearity. ``mixer_nf`` and
+``frontend_nf`` stand in ``signoff/pending``.
+
+The board image filter of the front-end testbench was searched over about 30
+ladder and bridged-T forms with coils of Q 30 (numpy, outside the project).
+None reached 15 dB of rejection from 812 to 838 MHz with 1 dB or less of
+loss across 902 to 928 MHz; the filter used gives 16.0 dB of rejection and
+0.96 dB of loss at 915 MHz but 1.33 dB at 902 MHz (ngspice AC in 50 ohm).
+With every capacitor 2 % off, the rejection falls to 11.7 dB. The filter is
+a board part and holds no row; its loss is part of the cascade's figures.

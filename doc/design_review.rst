@@ -327,3 +327,74 @@ reading of the first redraw that the runs showed to be wrong.
        (design notes, section 6).
      - Rows ``power``, ``function`` and ``gain`` (signoff run 2026-12-23);
        scratch operating points with and without rs_int
+
+4 Findings on the mixer plan
+============================
+
+The plan of the MGTR Gilbert mixer and of the front end was reviewed by
+reading and hand calculation before the mixer existed. The table below holds
+its findings X1 to X5 in the same form. The figures in the last column come
+from the mixer as first built, a schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - Node A sits at vdd through its coil, so only the gate drive would
+       set the quad's DC current. With 0.55 V of LO at the gates the current
+       averaged over a cycle rises 2.4 to 5 times, the mixer draws 4.7 to
+       7 mA against 3.5 mA, and the IF common mode rises past the 0.92 V at
+       which the switches leave saturation at 1.62 V.
+     - blocker
+     - The quad's sources are AC coupled to node A (4 pF a side) and fed by
+       PMOS tails of 0.55 mA a side, mirrored from iref through bias_main,
+       so the LO no longer sets the quad's current.
+     - Bench ``mixer_transient``: rows ``mixer_power`` (tt) and
+       ``mixer_if_cm`` (every corner); the supply power with the LO off and
+       on is printed (``idle_power_mw``, ``power_mw``)
+   * - X2
+     - The LO pins are AC coupled, so a DC LO in .op and .noise leaves all
+       four switches equally on, and doubling only the transconductor's
+       share for the image band leaves the SSB estimate about 0.6 dB low.
+     - major
+     - lo_bias keeps separate lop-side and lon-side gate-bias nets, joined
+       in mix_core. The noise testbench moves the lon side onto a net held
+       at vdd and leaves the lop side on. Every input-side share, the
+       source's included, is doubled for the SSB figure.
+     - Bench ``mixer_noise``, row ``mixer_nf``; ``tests/test_mixer_noise.py``
+   * - X3
+     - By Friis the amplifier as built (2.79 dB, 12.63 dB) and a 12 dB mixer
+       give 4.33 dB against a 4 dB budget, and with no image filter the
+       amplifier's noise at 825 MHz converts as well, for 5.3 to 6.2 dB.
+     - major
+     - The front-end testbench holds a lumped board image filter (coils of
+       Q 30), and its noise estimate takes the 825 MHz band through the
+       amplifier and the filter as simulated. Budgets are 4.7 dB by Friis,
+       5 dB planned and a row of 6 dB.
+     - Bench ``frontend_noise``, row ``frontend_nf``
+   * - X4
+     - Behind the amplifier the mixer sees -12.4 dBm per tone, 12.6 dB above
+       the planned -25 dBm, so a row at -25 dBm says nothing of the chain,
+       and at four times the gate swing the fifth order can cost about
+       7 dB.
+     - major
+     - The main two-tone level is -12.5 dBm per tone, with -25 dBm printed
+       beside it. The RF pins are terminated in 25 ohm each, so the gates
+       see the available voltage with no step-up, and the tails carry
+       0.55 mA a side, above the 0.45 mA peak RF current of a half.
+     - Bench ``mixer_twotone``, rows ``mixer_iip3`` (every corner) and
+       ``mixer_improvement`` (tt); bench ``frontend``, row ``frontend_iip3``
+   * - X5
+     - The mixer's two-tone runs, transients and the chain at 2 minutes a
+       run add about 110 core-minutes, for a CI run near 34 minutes.
+     - minor
+     - One 100 ns FFT period after 50 ns of settling on the 10 MHz grid for
+       the mixer's two-tone runs, 100 ns after 100 ns for the cascade, and
+       the front-end benches at tt alone.
+     - The time of ``.ci/run`` on a clean clone (README, section 4)

@@ -6,7 +6,12 @@ import re
 import subprocess
 import sys
 
-DECK = "benches/loopgain.sp"
+# The core that holds each bias_aux, where it is read, and the testbench
+# that opens its loop. lna_core is a listed cell, so it comes with the
+# netlist that signoff hands over (drawn or not); mix_core is a parent of
+# listed cells and is read from its own file.
+CORES = {"amplifier": ("lna_core", None, "benches/loopgain.sp"),
+         "mixer":     ("mix_core", "spice/mix_core.spice", "benches/mixer_loopgain.sp")}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -24,18 +29,18 @@ def subcircuit(text, name):
     return match.group(0)
 
 
-def open_core(text):
-    """lna_core as lna_core_open, with srtop and srfol as two more ports.
+def open_core(text, cell="lna_core"):
+    """The core as CELL_open, with srtop and srfol as two more ports.
 
     In the schematic the loop closes where xaux gets srtop twice. In an
     extracted core it closes at the gate of the follower, the one
     nfet_01v8_lvt with its drain on vdd and its gate on srtop.
     """
-    lines = subcircuit(text, "lna_core").splitlines()
+    lines = subcircuit(text, cell).splitlines()
     header = lines[0].split()
     if "srtop" in header or "srfol" in header:
-        raise LoopError("lna_core already has a port named srtop or srfol")
-    lines[0] = " ".join([".subckt", "lna_core_open"] + header[2:-2] + ["srtop", "srfol"] + header[-2:])
+        raise LoopError(f"{cell} already has a port named srtop or srfol")
+    lines[0] = " ".join([".subckt", f"{cell}_open"] + header[2:-2] + ["srtop", "srfol"] + header[-2:])
 
     opened = 0
     for index, line in enumerate(lines):
@@ -51,42 +56,55 @@ def open_core(text):
             lines[index] = " ".join(fields)
             opened += 1
     if opened != 1:
-        raise LoopError(f"found {opened} places to open the SR loop in lna_core, not one")
+        raise LoopError(f"found {opened} places to open the SR loop in {cell}, not one")
     if not re.search(r"(?m)^\S+(\s+\S+)*\s+srtop\s", "\n".join(lines[1:])):
-        raise LoopError("nothing in lna_core is left on srtop")
+        raise LoopError(f"nothing in {cell} is left on srtop")
     return "\n".join(lines) + "\n"
 
 
 # ============================================================================
-# Bench
+# Testbench through signoff
 # ============================================================================
-def main():
+def signoff_paths():
+    """Header, netlist and run folder that signoff gives a command bench."""
     try:
-        header, netlist, folder = (os.environ[name] for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        return tuple(os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as missing:
-        print(f"error: {missing} is not set; run this through signoff", file=sys.stderr)
-        return 1
-    try:
-        with open(netlist) as handle:
-            core = open_core(handle.read())
-    except (OSError, LoopError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        raise LoopError(f"{missing} is not set; run this through signoff")
 
-    with open(DECK) as handle:
-        title, body = handle.read().split("\n", 1)
-    path = os.path.join(folder, "loopgain.sp")
-    with open(path, "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{core}{body}")
 
+def run_deck(path, folder):
+    """ngspice on one deck, its log beside it; the lines it printed, or an error."""
     run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "loopgain.log"), "w") as handle:
+    with open(os.path.splitext(path)[0] + ".log", "w") as handle:
         handle.write(run.stdout + run.stderr)
     errors = [line for line in run.stdout.splitlines() if line.startswith("Error")]
-    figures = [line for line in run.stdout.splitlines() if FIGURE.match(line)]
-    if run.returncode or errors or not figures:
-        print(f"error: ngspice failed on {path}: {errors[:3] or run.returncode}", file=sys.stderr)
+    if run.returncode or errors:
+        raise LoopError(f"ngspice failed on {path}: {errors[:3] or run.returncode}")
+    return run.stdout.splitlines()
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    which = argv[0] if argv else "amplifier"
+    if which not in CORES:
+        print(f"error: no core named {which!r}; choose from {', '.join(CORES)}", file=sys.stderr)
+        return 1
+    cell, source, deck = CORES[which]
+    try:
+        header, netlist, folder = signoff_paths()
+        with open(source or netlist) as handle:
+            core = open_core(handle.read(), cell)
+        with open(deck) as handle:
+            title, body = handle.read().split("\n", 1)
+        path = os.path.join(folder, os.path.basename(deck))
+        with open(path, "w") as handle:
+            handle.write(f"{title}\n.include {header}\n.include {netlist}\n{core}{body}")
+        figures = [line for line in run_deck(path, folder) if FIGURE.match(line)]
+        if not figures:
+            raise LoopError(f"ngspice printed no figures on {path}")
+    except (OSError, LoopError) as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(figures))
     return 0

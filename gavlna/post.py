@@ -8,6 +8,8 @@ import sys
 import numpy as np
 
 from gavlna.compression import analyse, describe
+from gavlna.mixer import (conversion_gain_db, load_reflections, mixer_iip3, tone_dbm,
+                          worst_return_db)
 from gavlna.noise import noise_figure_db
 from gavlna.sparams import (at, band, db, input_resistance, load_sparams, mu, worst_in_band_db,
                              worst_s11_db)
@@ -29,6 +31,18 @@ GAIN_PERIODS    = 100
 # Stepped tone, as in benches/compression.sp
 COMPRESSION_WINDOW_PERIODS = 50
 SETTLE_V                   = 2e-3
+
+# Mixer, as in benches/mixer_transient.sp and benches/mixer_twotone.sp
+LO_HZ              = 870e6
+MIXER_TONE_DBM     = -40.0
+MIXER_WINDOW_S     = (2000e-9, 2200e-9)
+MIXER_TONE_LOW_HZ  = 910e6
+MIXER_TONE_HIGH_HZ = 920e6
+MIXER_FFT_S        = (50e-9, 150e-9)
+MIXER_TWOTONE_DBM  = -12.5
+FRONTEND_FFT_S     = (100e-9, 200e-9)
+LO_LOW_HZ          = 857e6
+LO_HIGH_HZ         = 883e6
 
 # Bands
 BAND_LOW_HZ     = 902e6
@@ -148,8 +162,58 @@ def compression(folder):
     say("cas_min_v", result["cas_min_v"])
 
 
+def mixer_transient(folder):
+    start, stop = MIXER_WINDOW_S
+    time, value = load_waveform(os.path.join(folder, "mixer_if.dat"))
+    say("conversion_gain_db", conversion_gain_db(time, value, TONE_HZ, LO_HZ, MIXER_TONE_DBM,
+                                                 start, stop))
+    time, value = load_waveform(os.path.join(folder, "mixer_rf.dat"))
+    say("lo_leak_dbm", tone_dbm(time, value, LO_HZ, start, stop))
+    say("lo_leak_2lo_dbm", tone_dbm(time, value, 2 * LO_HZ, start, stop))
+
+
+def mixer_twotone(folder):
+    start, stop = MIXER_FFT_S
+    results = {}
+    for code in ("default", "code0"):
+        for level, pin_dbm in (("high", MIXER_TWOTONE_DBM), ("low", TONE_DBM)):
+            time, value = load_waveform(os.path.join(folder, f"mixer_twotone_{code}_{level}.dat"))
+            results[code, level] = mixer_iip3(time, value, MIXER_TONE_LOW_HZ, MIXER_TONE_HIGH_HZ,
+                                              LO_HZ, pin_dbm, start, stop)
+    default, grounded = results["default", "high"], results["code0", "high"]
+    say("iip3_dbm", default["iip3_dbm"])
+    say("iip3_low_dbm", default["iip3_low_dbm"])
+    say("iip3_high_dbm", default["iip3_high_dbm"])
+    say("conversion_gain_db", default["conversion_gain_db"])
+    say("iip3_code0_dbm", grounded["iip3_dbm"])
+    say("iip3_delta_db", default["iip3_dbm"] - grounded["iip3_dbm"])
+    say("iip3_25dbm_dbm", results["default", "low"]["iip3_dbm"])
+    say("iip3_code0_25dbm_dbm", results["code0", "low"]["iip3_dbm"])
+    say("iip3_delta_25dbm_db", results["default", "low"]["iip3_dbm"] - results["code0", "low"]["iip3_dbm"])
+
+
+def mixer_ac(folder):
+    frequency, ports = load_reflections(os.path.join(folder, "mixer_ac_rf.dat"), ["s11_rf"])
+    say("s11_db", worst_return_db(frequency, ports["s11_rf"], BAND_LOW_HZ, BAND_HIGH_HZ))
+    frequency, ports = load_reflections(os.path.join(folder, "mixer_ac_lo.dat"), ["s11_lop", "s11_lon"])
+    say("lo_return_db", max(worst_return_db(frequency, ports[name], LO_LOW_HZ, LO_HIGH_HZ)
+                            for name in ("s11_lop", "s11_lon")))
+
+
+def frontend(folder):
+    time, value = load_waveform(os.path.join(folder, "frontend.dat"))
+    result = mixer_iip3(time, value, MIXER_TONE_LOW_HZ, MIXER_TONE_HIGH_HZ, LO_HZ, TONE_DBM,
+                        *FRONTEND_FFT_S)
+    say("gain_db", result["conversion_gain_db"])
+    say("iip3_dbm", result["iip3_dbm"])
+    say("iip3_low_dbm", result["iip3_low_dbm"])
+    say("iip3_high_dbm", result["iip3_high_dbm"])
+
+
 BENCHES = {"twotone": twotone, "mgtr": mgtr, "transient": transient, "ac": ac,
-           "stability": stability, "noise": noise, "compression": compression}
+           "stability": stability, "noise": noise, "compression": compression,
+           "mixer_transient": mixer_transient, "mixer_twotone": mixer_twotone,
+           "mixer_ac": mixer_ac, "frontend": frontend}
 
 
 def main(argv=None):

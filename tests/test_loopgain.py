@@ -57,5 +57,18 @@ def test_a_netlist_without_the_core_fails():
 def test_bench_needs_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert loopgain.main() == 1
+    assert loopgain.main([]) == 1
     assert "is not set" in capsys.readouterr().err
+
+
+def test_mixer_core_opens_at_its_bias_aux_ports():
+    core = open_core(read(os.path.join(ROOT, "spice", "mix_core.spice")), "mix_core")
+    header = core.splitlines()[0].split()
+    assert header[:2] == [".subckt", "mix_core_open"]
+    assert header[-4:] == ["srtop", "srfol", "vdd", "vss"]
+    assert device(core, "xaux")[7:9] == ["srtop", "srfol"]
+
+
+def test_unknown_core_fails(capsys):
+    assert loopgain.main(["nocore"]) == 1
+    assert "no core named" in capsys.readouterr().err

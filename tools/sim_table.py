@@ -31,7 +31,11 @@ def limit(row):
 
 
 def core_netlist(values, bench):
-    """Which netlist of the core one bench's runs simulated, from their cells.spice."""
+    """Which netlist of the amplifier's core one bench's runs simulated.
+
+    A bench of the mixer alone holds no amplifier core; its blocks are all
+    schematics, which the table says.
+    """
     kinds = set()
     for folder in glob.glob(os.path.join(os.path.dirname(values), bench, "*")):
         text = ""
@@ -41,8 +45,10 @@ def core_netlist(values, bench):
                     text += handle.read()
         if "* lna_core, extracted by Magic" in text:
             kinds.add("extracted")
-        elif re.search(r"(?im)^\.subckt (lna_core|mgtr_pair|bias_main|bias_aux)\b", text):
+        elif re.search(r"(?im)^\.subckt (lna_core|mgtr_pair)\b", text):
             kinds.add("schematic")
+        elif re.search(r"(?im)^\.subckt mix_gm\b", text):
+            kinds.add("mixer only")
     if len(kinds) != 1:
         raise SystemExit(f"error: the runs of {bench} beside {values} hold {sorted(kinds) or 'no core'}")
     return kinds.pop()
@@ -54,14 +60,14 @@ def main(config, values):
         found = list(csv.DictReader(handle))
     if not found:
         raise SystemExit(f"error: {values} holds no figures")
-    print("The core is the extracted layout or the schematic as each bench ran it;")
-    print("every other block is a schematic.")
-    print(f"{'row':<24}{'where':<16}{'value':>10}  {'unit':<5}{'limit':<18}core")
+    print("The core is the amplifier's extracted layout or schematic as each bench ran it;")
+    print("every other block is a schematic, and \"mixer only\" marks a bench without the amplifier.")
+    print(f"{'row':<28}{'where':<16}{'value':>10}  {'unit':<5}{'limit':<18}core")
     for entry in found:
         row = rows.get(entry["row"])
         if row is None:
             raise SystemExit(f"error: row {entry['row']} is not in {config}")
-        print(f"{entry['row']:<24}{entry['where']:<16}{float(entry['value']):>10.5g}  "
+        print(f"{entry['row']:<28}{entry['where']:<16}{float(entry['value']):>10.5g}  "
               f"{entry['unit']:<5}{limit(row):<18}{core_netlist(values, row['figure'].split('.')[0])}")
 
 

@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* gavmix.spice   MGTR Gilbert mixer with tuned load, top level
+* ----------------------------------------------------------------------------
+
+.subckt gavmix rfp rfn lop lon ifp ifn iref code3 code2 code1 code0 vdd vss
+xcore   gp gn sp sn ap an lop lon ifp ifn iref vbmt vbst code3 code2 code1 code0 vdd vss  mix_core
+xinput  rfp rfn lop lon gp gn sp sn vbmt vbst vdd vss                                 mix_input
+xload   ap an ifp ifn vss                                                              mix_load
+xdecap  vdd vss                                                                        supply_decap
+
+* ============================================================================
+* Tuned-load coils
+* ============================================================================
+* Outside every listed block, as the amplifier's coils are, so that the
+* blocks can be drawn.
+xlap    vdd   ap    coil l=22n q=10                             $ 1.26 kohm at resonance, 14 mV of DC drop
+xlan    vdd   an    coil l=22n q=10                             $ 1.26 kohm
+
+* ============================================================================
+* Estimated wire loads
+* ============================================================================
+cprfp   rfp   vss   250f   $ RF pad, 60 um square on metal 5, and its ESD strap
+cprfn   rfn   vss   250f   $ RF pad
+cplop   lop   vss   250f   $ LO pad
+cplon   lon   vss   250f   $ LO pad
+cwgp    gp    vss   30f    $ 150 um from the coupling capacitor to the MT2 array
+cwgn    gn    vss   30f    $ 150 um
+cwap    ap    vss   60f    $ node A, cascode drain to the coil pad and the quad
+cwan    an    vss   60f    $ node A
+cwifp   ifp   vss   40f    $ IF route to its pad
+cwifn   ifn   vss   40f    $ IF route
+cwvdd   vdd   vss   60f    $ supply ring around the core and the decap
+.ends gavmix

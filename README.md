@@ -1,6 +1,8 @@
 # gavlna
 
-gavlna is a 902 to 928 MHz cascode low-noise amplifier IP on SKY130 for a sub-GHz ISM receiver. Its input stage is a multiple gated transistor (MGTR) pair. A main nfet_01v8 (MT) in moderate inversion and a secondary nfet_01v8 (ST) in weak inversion share the input, and the positive gm3 of ST cancels the negative gm3 of MT (Kim, Kim and Lee, "Highly Linear Receiver Front-End Adopting MOSFET Transconductance Linearization by Multiple Gated Transistors", Section II). A common-gate cascode returns the drain current to a tapped parallel LC load. The circuit is hand-written SPICE, simulated in ngspice 45 with the kit's combined models.
+gavlna is the front end of a 902 to 928 MHz ISM receiver on SKY130: a cascode low-noise amplifier (gavlna) and the MGTR Gilbert mixer with a tuned load that follows it (gavmix), each with its own bias reference and code pins. The amplifier is signed off on its drawn and extracted core. The mixer is a first cut on transistors, a schematic with estimated wire loads, that converts at every corner and still misses several of its own rows (section 3).
+
+The amplifier's input stage is a multiple gated transistor (MGTR) pair. A main nfet_01v8 (MT) in moderate inversion and a secondary nfet_01v8 (ST) in weak inversion share the input, and the positive gm3 of ST cancels the negative gm3 of MT (Kim, Kim and Lee, "Highly Linear Receiver Front-End Adopting MOSFET Transconductance Linearization by Multiple Gated Transistors", Section II). A common-gate cascode returns the drain current to a tapped parallel LC load. The circuit is hand-written SPICE, simulated in ngspice 45 with the kit's combined models.
 
 ## 1 Block diagram
 
@@ -26,9 +28,28 @@ The amplifier is drawn below. Only Lg and the input DC block are board parts. Ls
 
 The gate resistances are the high-R values; each is a kit poly resistor, so it follows the res corner.
 
+The mixer and the board parts between the two blocks are drawn below. Each half of the RF transconductor is an MGTR pair behind an NMOS cascode, and node A of each half is held at vdd by an on-chip coil of Q 10 (outside every listed block, in gavmix.spice) tuned to 915 MHz. The RF current folds through 4 pF into a PMOS quad whose DC current comes from PMOS tails, so the LO does not set it. The LO is on the low side, 870 MHz for the 915 MHz channel, and the IF is 45 MHz.
+
+```
+ board                               |                       chip (gavmix)
+ rfout of gavlna -- image filter --  |
+ (812-838 MHz trap, coils Q 30)      |
+   -- lattice balun (8.7 nH, 3.48 pF, coils Q 30) -- rfp, rfn -- 25 ohm each to vss, ESD
+                                     |    -||- 5 pF -- MT2 gate (10 x 9.8/0.7 a half) --+
+                                     |          +-||- Cc2 3.2 pF -- ST2 gate (12 x 12.8/0.15)
+                                     |    vbmt --2.5k--> MT2 gate, vbst --19k--> ST2 gate
+                                     |    MT2, ST2 drains -- cascode 4 x 10/0.15 (gate on vdd) -- node A
+                                     |    node A -- 22 nH (Q 10) to vdd, 0.88 pF to vss
+                                     |    node A -||- 4 pF -- quad sources <-- PMOS tail 0.55 mA
+ LO 870 MHz, 0 dBm, 50 ohm each  --  |-- lop, lon -- 50 ohm each to vss, ESD
+ side, in antiphase                  |    -||- 3.2 pF -- switch gates, 5k to 0.35 vdd
+ next stage: 1 pF a side, 10 kohm -- |-- ifp, ifn -- 1.09 kohm and 0.5 pF each to vss
+ iref 100 uA, code3..0 ------------> |-- bias_main (MR2), bias_aux (SR2), as in the amplifier
+```
+
 ## 2 Pins
 
-The pins of the IP are listed in the next table.
+The pins of the amplifier are listed in the next table.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -37,6 +58,17 @@ The pins of the IP are listed in the next table.
 | iref | input | 100 uA into the pin | reference current, on the same supply |
 | code3..code0 | input | static CMOS levels | secondary bias code, 0 turns the secondary off, default 8 |
 | vdd, vss | supply | 1.62 to 1.98 V | supply and ground; the cascode gate is tied to vdd |
+
+The pins of the mixer are listed in the next table.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rfp, rfn | input | 0 V DC, 25 ohm each to vss | differential RF input from the board balun |
+| lop, lon | input | 0 V DC, 50 ohm each to vss | LO in antiphase, 0 dBm available on each from 50 ohm |
+| ifp, ifn | output | 0.5 to 0.66 V common mode | differential IF at 45 MHz, DC coupled to the next stage |
+| iref | input | 100 uA into the pin | the mixer's own reference current |
+| code3..code0 | input | static CMOS levels | ST2 bias code, 0 turns ST2 off, default 8 |
+| vdd, vss | supply | 1.62 to 1.98 V | supply and ground |
 
 ## 3 Results
 
@@ -67,6 +99,33 @@ In 20 fixed-seed mismatch samples at tt in the same run, IIP3 at code 8 is 7.79 
 
 The absolute maximum RF input is 0 dBm. Bench `compression` steps a 915 MHz tone from -30 dBm to 0 dBm in 240 ns steps, checks that the gate biases have settled at every step, and takes the stress over the last 50 periods at 0 dBm, where the worst pairs are MT gate to bulk, MC drain to bulk (rated 10.5 V; the row holds it to 5.5 V) and the high ESD diode, all at ff_cold. The aim of -5 dBm for P1dB is not met. Compared with the 1.8 V cascode of the first sign-off (IIP3 10.37 dBm at tt, NF 3.59 dB at ss_hot), the thick cascode and the gate resistance cost about 2.4 dB of IIP3 at tt and 0.7 dB of NF at ss_hot (doc/design_notes.rst, sections 14 to 16).
 
+The mixer's figures from the same run are in the next table. Every mixer block ran as its schematic with estimated wire loads; the front-end benches held the amplifier's extracted core. The noise figures are estimates from .noise with the quad held in one state (lon side off), since ngspice has no periodic noise analysis. Rows marked unmet stand in `signoff/pending` with their figures.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_low_rc |
+|---|---|---|---|---|---|---|
+| Conversion gain after start-up, -40 dBm at 915 MHz (dB) | 6 or more | 10.35 | 12.99 | 9.81 | 10.56 | 7.18 |
+| Supply power, LO on, bias included (mW) | 7.2 or less, tt | 6.22 | | | | |
+| IF common mode, LO on (V) | 0.5 to 0.8 | 0.604 | 0.564 | 0.664 | 0.531 | 0.502 |
+| IF pins peak to peak when idle (mV) | 1 or less | 0.49 | 1.42, unmet | 0.97 | 0.05 | 0.19 |
+| LO at the RF source (dBm) | -50 or less | -155 | -137 | -174 | -150 | -132 |
+| IIP3 at the RF source, 910 and 920 MHz at -12.5 dBm per tone (dBm) | 5 or more | 5.60 | 4.07, unmet | 5.69 | 4.80, unmet | 7.51 |
+| IIP3 over code 0, same level (dB) | 5 or more, tt | -1.12, unmet | | | | |
+| Worst S11 through the balun, 902 to 928 MHz (dB) | -10 or less | -31.6 | -25.7 | -20.1 | -20.6 | -27.2 |
+| SSB NF estimate, image band doubled (dB) | 14 or less | 20.5, unmet | 18.4, unmet | 21.3, unmet | 19.3, unmet | 22.8, unmet |
+| SR loop phase margin, lowest of codes 1, 8, 15 (deg) | 60 or more | 85.8 | 88.0 | 86.3 | 86.1 | 85.7 |
+
+At -25 dBm per tone the mixer's IIP3 at tt is 6.24 dBm, and 6.93 dBm at code 0. The LO ports' worst reflection from 857 to 883 MHz, driven in antiphase with the LO off, is -22.5 dB at tt and -17.8 dB at ss_hot, the worst corner (same run). The MGTR cancellation does not yet show in the mixer: its IIP3 falls as the code rises, so its IM3 comes from after the transconductor (doc/design_notes.rst, section 18).
+
+The cascade at tt, two tones at 910 and 920 MHz at -25 dBm per tone into the amplifier, with the board image filter and balun between the blocks and each block with its own iref and code 8, is in the next table (same run, amplifier extracted, mixer schematic).
+
+| Figure | Limit | tt |
+|---|---|---|
+| Conversion gain, IF over the available voltage at the amplifier's input (dB) | 20 or more | 21.68 |
+| IIP3 at the amplifier's input, worse IM3 side (dBm) | -6 or more | -5.64 |
+| SSB NF estimate, 825 MHz image band through the filter (dB) | 6 or less | 9.72, unmet |
+
+In `--schematic` runs of a bench that holds both blocks (bench `frontend`), signoff writes bias_main and bias_aux twice, once inside lna_core's schematic and once as cells of their own, and ngspice ignores the second, identical copy with a warning. With the drawn core, as in `signoff run`, each is defined once.
+
 The drawn core is 105.07 x 93.79 um (9854 um2, `make layout`). `signoff run signoff/lna_core.toml` passes DRC (KLayout deck and Magic full rules) and LVS, holds the pair current at 3.11 to 3.31 mA over the corners (extracted core, 2026-12-23), and catches its planted layout fault, a replica MR drawn as two full units.
 
 ![The drawn core](doc/lna_core_layout.png)
@@ -87,7 +146,7 @@ The Volterra model (`gavlna/model.py`) is built at each corner from sweeps of th
 
 The faults check of the same run catches both planted circuit faults: the MT gate feed on vss, which fails mismatch_yield, and Ls entered a decade low, which fails s11. On patched copies at tt (extracted core, 2026-12-23) the first drops the model's IIP3 from 7.9 to -22.1 dBm and the second moves S11 from -10.5 to -2.7 dB.
 
-`signoff/pending` holds the project row nf_margin, unmet after three recorded attempts (best 4.33 dB at ss_hot against 4.0 dB; the specification's 4.5 dB is met), the two mixer rows of the locked limits, and the MGTR Gilbert mixer itself, which is not built yet. Every row of the specification for the amplifier is met on the extracted core, so `signoff run` on gavlna.toml ends SIGNOFF OPEN, with every open item in that list; lna_core.toml ends SIGNOFF PASS. The datasheet is doc/datasheet.rst.
+`signoff/pending` holds the project row nf_margin, unmet after three recorded attempts (best 4.33 dB at ss_hot against 4.0 dB; the specification's 4.5 dB is met), the mixer's and the cascade's unmet rows with their figures, and the mixer's core and its layout fault, which are not drawn yet. Every row of the specification is met, the mixer's locked function rows on its schematic at every corner, so `signoff run` on gavlna.toml ends SIGNOFF OPEN, with every open item in that list; lna_core.toml ends SIGNOFF PASS. The datasheet is doc/datasheet.rst.
 
 ## 4 Use
 
@@ -95,7 +154,7 @@ The make targets are listed in the next table.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the main benches at tt in one `signoff sim` call across the cores, and prints each row beside its limit |
+| `make sim` | runs the main benches of both blocks and the cascade at tt in one `signoff sim` call across the cores, and prints each row beside its limit; it ends in an error while a row is missed at tt, as the pending mixer_improvement, mixer_nf and frontend_nf are |
 | `make layout` | draws the core with Magic into build/gds/lna_core.gds |
 | `make check` | runs the pytest tests, draws the core, then runs `signoff run` on each configuration in `signoff/` |
 | `make linearity` | IIP3 of the transistors and the model against code 0 to 15 and against input power from -35 to -20 dBm per tone at tt, and doc/linearity.png |
@@ -104,14 +163,14 @@ The make targets are listed in the next table.
 | `make model` | the Volterra model beside the transistors (IIP3, S21, NF) at the four corners; it ends in an error, after printing its log, while a row of its benches is missed, as the pending nf_margin is at ss_hot |
 | `make plots`, `make picture` | datasheet plots from the last `signoff run` with NF across the band, and the picture of the drawn core |
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The Python package `gavlna/` holds the measurements that the benches run (two-tone IIP3, S-parameter figures, noise figure, compression and device stress, and the SR loop gain) and the Volterra model, and needs numpy. CI runs `.ci/run`, which installs the Python packages in `requirements.txt` and calls `make check`.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The Python package `gavlna/` holds the measurements that the benches run (two-tone IIP3 of both blocks, S-parameter and port figures, noise figure and the mixer's SSB estimate, compression and device stress, and the SR loop gain of both blocks) and the Volterra model, and needs numpy. CI runs `.ci/run`, which installs the Python packages in `requirements.txt` and calls `make check`.
 
 ## 5 Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: gavlna, lna_core, mgtr_pair, bias_main, bias_aux, supply_decap, input_match, tank, coil |
-| benches/ | ngspice decks (twotone, mgtr, ac, noise, noise_band, stability, transient, compression, loopgain, model, dc_sweep, core_current) and the board around the IP |
+| spice/ | one subcircuit a file: gavlna, lna_core, mgtr_pair, bias_main, bias_aux, supply_decap, input_match, tank, coil, and the mixer's gavmix, mix_core, mix_gm, switch_quad, lo_bias, mix_input, mix_load |
+| benches/ | ngspice decks of the amplifier (twotone, mgtr, ac, noise, noise_band, stability, transient, compression, loopgain, model, dc_sweep, core_current), of the mixer (mixer_transient, mixer_twotone, mixer_ac, mixer_noise, mixer_loopgain) and of the cascade (frontend, frontend_noise), with the boards around each block and the image filter |
 | gavlna/ | measurement code for the benches and the Volterra model |
 | tools/ | tables, plots and the wiring summary of the extracted core |
 | layout/ | Magic script that draws lna_core from the kit's device generators |
