@@ -941,7 +941,14 @@ of that, as recorded attempts on ``mixer_improvement``:
 
 More tail current raises the IIP3 at both codes by about 2 dB and a smaller
 IF swing by about 1.5 dB, but neither brings out the cancellation, and the
-first costs about 0.9 mW. The first cut keeps its tails and load. ``mixer_iip3``
+first costs about 0.9 mW. The first cut keeps its tails and load.
+
+The default code was chosen from the same sweep at -12.5 dBm per tone. With
+no null, the IIP3 of code 2 lies 0.05 dB above that of code 0, and code 8
+gives up 1.2 dB of IIP3 for 1.1 dB more conversion gain. The default stays
+at code 8, because the locked function row needs that gain at
+ss_hot_low_rc (7.18 dB against 6 dB), and the code is to be chosen again
+once the quad no longer sets the IM3. ``mixer_iip3``
 and ``mixer_improvement`` stand in ``signoff/pending`` until the quad is
 linear enough for ST2's cancellation to matter.
 
