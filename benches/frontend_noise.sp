@@ -12,7 +12,7 @@
 vsup    vdd_board     0          {vdd}
 vrf     rfsrc         0          dc 0 ac 1
 rsrc    rfsrc         rfboard    50 noisy=0
-rlop    lop_board     0          50 noisy=0
+rlop    lop_board     0          50 noisy=0     $ the LO source's noise belongs to the LO
 rlon    lon_board     0          50 noisy=0
 vhold   vgq_held_off  0          {vdd}
 iif     ifn           ifp        dc 0 ac 0

@@ -28,8 +28,9 @@ emixcode0  mixcode0  0  vdd_board 0  {mix_code - 2*floor(mix_code/2)}
 * ============================================================================
 * RF balun
 * ============================================================================
-* Lattice balun, tuned for the mixer's pins (25 ohm in parallel with about
-* 0.35 pF each). Coils of Q 30, as for the amplifier's Lg.
+* Lattice balun, tuned for 25 ohm in parallel with 0.35 pF a pin, an estimate
+* of the mixer's pins that the S11 of bench mixer_ac bears out. Coils of
+* Q 30, as for the amplifier's Lg.
 xmixlser   mixrf   mixrfp  coil l=8.70n q=30
 cmixshunt  mixrfp  0       3.13p                 $ 3.48 pF less the pin capacitance
 cmixser    mixrf   mixrfn  3.48p
@@ -42,4 +43,4 @@ xmix      mixrfp mixrfn lop_board lon_board ifp ifn mixiref mixcode3 mixcode2 mi
 
 cnextp    ifp  0    1p
 cnextn    ifn  0    1p
-rnext     ifp  ifn  10k noisy=0
+rnext     ifp  ifn  10k noisy=0      $ its noise belongs to the next stage

@@ -881,11 +881,13 @@ tied to its sources. The switch gates were then biased at a fifth of vdd.
 Because the quad's sources follow the lower gate, they fall by the LO swing
 at every LO peak, and the switch that is on went into triode with the IF
 near 0.7 V. With the IF shorted in a scratch run the IF current doubled,
-which located the loss. At 0.35 of vdd the gain rose by 3 dB. A wider quad
-(20 units) lost gain to its own capacitance, and twice the LO amplitude
-gained only 0.7 dB, so the switching itself was not the limit. Node A's coil
-grew from 15 to 22 nH and the IF capacitor fell from 1 to 0.5 pF. The first
-cut gives 10.4 dB at tt.
+which located the loss. Before that was found, a wider quad (100 against
+60 um a switch) lost 0.9 dB, and twice the LO amplitude gained only 0.7 dB,
+so the LO drive itself was not the limit. At 0.35 of vdd the gain rose by
+3 dB. At 0.3 of vdd, 60 and 100 um switches gave 9.5 and 10.4 dB, and 80 um
+was taken between them. Node A's coil grew from 15 to 22 nH and the IF
+capacitor fell from 1 to 0.5 pF. The first
+cut gives 10.35 dB at tt (signoff run of 2026-12-23, schematic).
 
 Transients stopped at their first steps with "timestep too small" at the
 ESD diodes, the supply bond wire or a code source, depending on small
@@ -967,3 +969,8 @@ loss across 902 to 928 MHz; the filter used gives 16.0 dB of rejection and
 0.96 dB of loss at 915 MHz but 1.33 dB at 902 MHz (ngspice AC in 50 ohm).
 With every capacitor 2 % off, the rejection falls to 11.7 dB. The filter is
 a board part and holds no row; its loss is part of the cascade's figures.
+
+The mixer's two-tone runs take their 100 ns window after 50 ns. Moving the
+window to start at 40 and 30 ns changed the IIP3 at tt by 0.02 dB at
+-12.5 dBm per tone and by 0.09 dB at -25 dBm (the records of the signoff run
+of 2026-12-23, schematic), so the quad and node A have settled by 50 ns.

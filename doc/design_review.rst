@@ -387,7 +387,7 @@ from the mixer as first built, a schematic with estimated wire loads.
      - The main two-tone level is -12.5 dBm per tone, with -25 dBm printed
        beside it. The RF pins are terminated in 25 ohm each, so the gates
        see the available voltage with no step-up, and the tails carry
-       0.55 mA a side, above the 0.45 mA peak RF current of a half.
+       0.55 mA a side, above the estimated 0.45 mA peak RF current of a half.
      - Bench ``mixer_twotone``, rows ``mixer_iip3`` (every corner) and
        ``mixer_improvement`` (tt); bench ``frontend``, row ``frontend_iip3``
    * - X5

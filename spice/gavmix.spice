@@ -6,7 +6,7 @@
 xcore   gp gn sp sn ap an lop lon ifp ifn iref vbmt vbst code3 code2 code1 code0 vdd vss  mix_core
 xinput  rfp rfn lop lon gp gn sp sn vbmt vbst vdd vss                                 mix_input
 xload   ap an ifp ifn vss                                                              mix_load
-xdecap  vdd vss                                                                        supply_decap
+xdecap  vdd vss                                                                        supply_decap  $ the amplifier's decap, where node A's even-order current returns
 
 * ============================================================================
 * Tuned-load coils

@@ -37,7 +37,7 @@ xstp12   casp   sp     vss    vss  sky130_fd_pr__nfet_01v8 w=12.8  l=0.15  nf=1 
 * cascode, positive half
 * Node A sits within a coil drop of vdd, so a 1.8 V device sees only its
 * own gate-source voltage from drain to source.
-xmcp01   ap     vdd    casp   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 4 x 10 um, holds the MT2 drain near 1.2 V at tt
+xmcp01   ap     vdd    casp   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 4 x 10 um, holds the MT2 drain at 0.87 V at tt (operating point)
 xmcp02   ap     vdd    casp   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
 xmcp03   ap     vdd    casp   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
 xmcp04   ap     vdd    casp   vss  sky130_fd_pr__nfet_01v8 w=10    l=0.15  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58

@@ -18,8 +18,8 @@ xdllon  vss   lon    sky130_fd_pr__diode_pw2nd_05v5 area=30 perim=80 rs_int=30
 xdhlon  lon   vdd    sky130_fd_pr__diode_pd2nw_05v5 area=30 perim=80 rs_int=30
 
 * RF termination
-* 25 ohm a pin, 50 ohm across, so the gates see the available voltage with
-* no step-up and keep about 38 mV a tone at -12.5 dBm.
+* 25 ohm a pin, 50 ohm across, so the pins see the available voltage with
+* no step-up and each gate about 33 mV a tone at -12.5 dBm.
 xrtp    rfp   vss    sky130_fd_pr__res_generic_po w=8     l=4.1          $ 25 ohm
 xrtn    rfn   vss    sky130_fd_pr__res_generic_po w=8     l=4.1          $ 25 ohm
 

@@ -8,7 +8,7 @@
 * The coils are in gavmix. Node A must be high at 915 MHz and low at 2f and
 * at the tone spacing, so the tuning capacitors go to vss, where the
 * pair's even-order current returns.
-xctp   ap    vss    sky130_fd_pr__cap_mim_m3_1   w=21    l=21            $ 0.88 pF, 915 MHz with 22 nH, the cascode drains and the quad
+xctp   ap    vss    sky130_fd_pr__cap_mim_m3_1   w=21    l=21            $ 0.88 pF; with the quad held, the fold peaks near 955 MHz, 0.2 dB above 915 MHz
 xctn   an    vss    sky130_fd_pr__cap_mim_m3_1   w=21    l=21            $ 0.88 pF
 
 * IF loads

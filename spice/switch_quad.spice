@@ -7,7 +7,7 @@
 * coupling from node A
 * Node A sits at vdd through its coil, so the quad's sources are AC coupled
 * and take their DC current from the tails, not from the LO drive.
-xcap     ap     qsp    sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4.0 pF, below the switches' source impedance at 915 MHz
+xcap     ap     qsp    sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4.0 pF, 43 ohm at 915 MHz against about 175 ohm at the quad's sources
 xcan     an     qsn    sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4.0 pF
 
 * tail reference
@@ -17,7 +17,7 @@ xtrefn   pgate  vbmt   vss    vss  sky130_fd_pr__nfet_01v8 w=4.9  l=0.7   nf=1 a
 xtrefp   pgate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.5   nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ one tail unit as the diode
 
 * tails, 11 units a side
-xtailp01 qsp    pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.5   nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 0.55 mA a side, above the peak RF current of a half at -12.5 dBm
+xtailp01 qsp    pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.5   nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 0.55 mA a side, above the estimated 0.45 mA peak RF current of a half at -12.5 dBm
 xtailp02 qsp    pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.5   nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
 xtailp03 qsp    pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.5   nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
 xtailp04 qsp    pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.5   nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
@@ -41,9 +41,10 @@ xtailn10 qsn    pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.5   nf
 xtailn11 qsn    pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.5   nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 * quad, 16 units of 5 um a switch
-* Each pair sits in its own n-well tied to its sources, which lowers the
-* switches' threshold by the body effect and keeps the tails in saturation.
-xq1a     ifp    glp    qsp    qsp  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 80 um a switch, near weak inversion so that 0.3 V of LO steers it fully
+* Each pair sits in its own n-well tied to its sources. Without the body
+* effect the switches need less gate drive, which keeps the tails in
+* saturation.
+xq1a     ifp    glp    qsp    qsp  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 80 um a switch, between 60 and 100 um, which gave 9.5 and 10.4 dB at 0.3 vdd of gate bias
 xq1b     ifp    glp    qsp    qsp  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
 xq1c     ifp    glp    qsp    qsp  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
 xq1d     ifp    glp    qsp    qsp  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58

@@ -44,14 +44,14 @@ def test_core_without_lo_bias_fails():
 # Shares
 # ============================================================================
 def test_shares_split_at_the_quad():
-    input_side, output_side, gain = shares(read_raw(os.path.join(CASES, "noise_shares.raw")))
+    input_side, output_side, gain = shares(read_raw(os.path.join(CASES, "noise_shares_ascii.txt")))
     assert input_side == pytest.approx(9e-18)
     assert output_side == pytest.approx(1e-18 + 4e-18)
     assert gain == pytest.approx(math.sqrt(14) / 2)
 
 
 def test_missing_device_fails(tmp_path):
-    text = read(os.path.join(CASES, "noise_shares.raw"))
+    text = read(os.path.join(CASES, "noise_shares_ascii.txt"))
     path = tmp_path / "short.raw"
     path.write_text(text.replace("\t8\tonoise_spectrum", "\t8\tonoise_other"))
     with pytest.raises(NoiseError):
@@ -59,7 +59,7 @@ def test_missing_device_fails(tmp_path):
 
 
 def test_shares_that_do_not_add_up_fail(tmp_path):
-    text = read(os.path.join(CASES, "noise_shares.raw")).replace("3.741657386773941e-09", "8.5e-09")
+    text = read(os.path.join(CASES, "noise_shares_ascii.txt")).replace("3.741657386773941e-09", "8.5e-09")
     path = tmp_path / "wrong.raw"
     path.write_text(text)
     with pytest.raises(NoiseError, match="add to"):
@@ -68,7 +68,7 @@ def test_shares_that_do_not_add_up_fail(tmp_path):
 
 def test_garbled_raw_fails(tmp_path):
     path = tmp_path / "garbled.raw"
-    path.write_text(read(os.path.join(CASES, "noise_shares.raw")).replace("3.000000000000000e-09", "x", 1))
+    path.write_text(read(os.path.join(CASES, "noise_shares_ascii.txt")).replace("3.000000000000000e-09", "x", 1))
     with pytest.raises(NoiseError, match="unreadable"):
         read_raw(str(path))
 
