@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 SIGNOFF    ?= signoff
 CONFIG     := signoff/gavlna.toml
 CORNERS    := tt ss_cold ss_hot ff_cold
-BENCHES    := ac noise stability transient twotone mgtr loopgain compression \
+BENCHES    := ac noise stability transient turnon twotone mgtr loopgain compression \
               mixer_transient mixer_twotone mixer_ac mixer_noise mixer_loopgain frontend frontend_noise
 JOBS       ?= $(shell nproc)
 CROSSED    := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc

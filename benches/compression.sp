@@ -10,24 +10,26 @@
 .func emf(p) {2*sqrt(2*50*1e-3*10**(p/10))}
 
 * Each rise in level pulls the gate bias down by a few mV, and it recovers
-* through the gate feeds. Steps are 240 ns; in signoff run of 2026-12-23 on
-* the extracted core the bias moved at most 0.97 mV between the last two
-* windows at 0 dBm (ss_cold), against the 2 mV that the post script allows.
-.param step = 240n
-.param ramp = 2n
+* through the gate feeds, so every step holds two windows of 50 periods
+* after the bias has come to rest. After the 0 dBm step the tone falls back
+* to -30 dBm for the recovery from a blocker.
+.param first    = 110n
+.param step     = 165n
+.param ramp     = 2n
+.param recovery = 1050n
+.param top      = {first + 7*step}
 
 vsup    vdd_board  0        {vdd}
 venv    env        0        pwl(
-+ 0               {emf(-30)}   {1*step}    {emf(-30)}
-+ {1*step+ramp}   {emf(-20)}   {2*step}    {emf(-20)}
-+ {2*step+ramp}   {emf(-14)}   {3*step}    {emf(-14)}
-+ {3*step+ramp}   {emf(-12)}   {4*step}    {emf(-12)}
-+ {4*step+ramp}   {emf(-10)}   {5*step}    {emf(-10)}
-+ {5*step+ramp}   {emf(-8)}    {6*step}    {emf(-8)}
-+ {6*step+ramp}   {emf(-6)}    {7*step}    {emf(-6)}
-+ {7*step+ramp}   {emf(-4)}    {8*step}    {emf(-4)}
-+ {8*step+ramp}   {emf(-2)}    {9*step}    {emf(-2)}
-+ {9*step+ramp}   {emf(0)}     {10*step}   {emf(0)})
++ 0                       {emf(-30)}   {first}            {emf(-30)}
++ {first+ramp}            {emf(-12)}   {first+1*step}     {emf(-12)}
++ {first+1*step+ramp}     {emf(-10)}   {first+2*step}     {emf(-10)}
++ {first+2*step+ramp}     {emf(-8)}    {first+3*step}     {emf(-8)}
++ {first+3*step+ramp}     {emf(-6)}    {first+4*step}     {emf(-6)}
++ {first+4*step+ramp}     {emf(-4)}    {first+5*step}     {emf(-4)}
++ {first+5*step+ramp}     {emf(-2)}    {first+6*step}     {emf(-2)}
++ {first+6*step+ramp}     {emf(0)}     {top}              {emf(0)}
++ {top+ramp}              {emf(-30)}   {top+recovery}     {emf(-30)})
 brf     rfsrc      0        v = v(env)*sin(6.283185307179586*915e6*time)
 rsrc    rfsrc      rfboard  50
 rload   rfout      0        50
@@ -40,8 +42,9 @@ rload   rfout      0        50
 .save v(xdut.xcore.xpair.cas) v(xdut.xcore.xpair_cas)
 .save v(xdut.rfin_gate) v(xdut.gst_gate)
 
-* 100 samples a period of 915 MHz
-.tran 10.92896p {10*step} 0 10p
+* 36 samples a period of 915 MHz; the post script reads each crest from a
+* parabola through its samples
+.tran 30.3582p {top+recovery}
 
 .control
 run

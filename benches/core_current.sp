@@ -20,7 +20,7 @@ raux    vbst   gst    19k
 vsrc    src    0      0
 vout    vdd    out    0
 
-xcore   rfin gst src out iref vbmt vbst code3 code2 code1 code0 vdd 0  lna_core
+xcore   rfin gst src out iref vbmt vbst srgate code3 code2 code1 code0 vdd 0  lna_core
 
 .control
 op

@@ -20,7 +20,7 @@ vcode1  code1  0      0
 vcode0  code0  0      0
 
 xmain   iref vbmt 0                                bias_main
-xaux    vbmt vbst code3 code2 code1 code0 srtop srtop vdd 0  bias_aux
+xaux    vbmt vbst code3 code2 code1 code0 srtop srtop srgate vdd 0  bias_aux
 xmatch  rfin gst src vbmt vbst vdd 0               input_match
 xpair   rfin gst src out vdd 0                     mgtr_pair
 vout    vdd  out  0

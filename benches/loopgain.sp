@@ -19,7 +19,7 @@ vcode2  code2  0      {vdd*(floor(code/4) - 2*floor(code/8))}
 vcode1  code1  0      {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode0  code0  0      {vdd*(code - 2*floor(code/2))}
 
-xcore   rfin gst src out iref vbmt vbst code3 code2 code1 code0 srtop srfol vdd 0  lna_core_open
+xcore   rfin gst src out iref vbmt vbst srgate code3 code2 code1 code0 srtop srfol vdd 0  lna_core_open
 xmatch  rfin gst src vbmt vbst vdd 0                                           input_match
 vout    vdd  out  0
 

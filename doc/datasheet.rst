@@ -165,6 +165,9 @@ The next table holds the figures of ``signoff run signoff/gavlna.toml`` of
 and the gate resistance in place. Minimum and maximum are over the four
 sign-off corners, and the fifth column gives ss_hot_low_rc. Typical is tt.
 S12 and S22 are printed by bench ``ac`` of the same run and carry no row.
+The tone gain, idle output and supply power come from ``signoff sim`` of
+bench ``transient`` at the five corners on the same day, after its idle
+window moved to 1.3 us.
 
 .. list-table::
    :header-rows: 1
@@ -176,64 +179,64 @@ S12 and S22 are printed by bench ``ac`` of the same run and carry no row.
      - ss_hot_low_rc
      - Limit
    * - IIP3, worse IM3 side (dBm)
-     - 6.19
-     - 7.96
-     - 7.96
-     - 6.89
+     - 5.65
+     - 7.85
+     - 7.85
+     - 6.86
      - at least -6
    * - IIP3 over code 0, tt (dB)
      -
-     - 6.64
+     - 6.52
      -
      -
      - at least 6
    * - Gain S21 at 915 MHz (dB)
-     - 11.29
-     - 12.42
-     - 13.19
-     - 11.14
+     - 11.32
+     - 12.48
+     - 13.26
+     - 11.17
      - at least 10
    * - S11, 902 to 928 MHz, worst (dB)
-     - -11.48
-     - -10.54
+     - -11.54
+     - -10.59
      - -9.80
-     - -9.20
+     - -9.21
      - at most -7
    * - NF at 915 MHz (dB)
-     - 2.38
-     - 3.36
-     - 4.33
-     - 4.18
+     - 2.35
+     - 3.33
+     - 4.31
+     - 4.17
      - at most 4.5; 4.0 kept as margin, unmet
    * - Input P1dB at 915 MHz (dBm)
-     - -8.11
-     - -7.62
-     - -7.26
-     - -7.45
+     - -8.05
+     - -7.65
+     - -7.20
+     - -7.47
      - at least -10
    * - S12 at 915 MHz (dB)
-     - -47.62
-     - -45.46
-     - -45.46
+     - -47.60
+     - -45.45
+     - -45.45
      - -46.58
      -
    * - S12, 902 to 928 MHz, worst (dB)
-     - -47.50
-     - -45.23
-     - -45.23
+     - -47.47
+     - -45.21
+     - -45.21
      - -46.21
      -
    * - S22 at 915 MHz (dB)
-     - -12.63
-     - -12.63
-     - -8.45
-     - -8.94
+     - -12.65
+     - -12.65
+     - -8.47
+     - -8.96
      -
    * - S22, 902 to 928 MHz, worst (dB)
-     - -11.57
-     - -11.57
-     - -7.27
-     - -7.68
+     - -11.59
+     - -11.59
+     - -7.28
+     - -7.69
      -
    * - Lowest mu, 0.1 to 10 GHz
      - 1.0086
@@ -242,40 +245,40 @@ S12 and S22 are printed by bench ``ac`` of the same run and carry no row.
      - 1.0096
      - at least 1
    * - Tone gain after start-up (dB)
-     - 11.59
-     - 12.58
-     - 13.26
-     - 11.23
+     - 11.29
+     - 12.47
+     - 13.27
+     - 11.16
      - at least 10
    * - Idle output after start-up (mV peak to peak)
-     - 0.00004
-     - 0.0003
      - 0.0009
-     - 0.00003
+     - 0.0024
+     - 0.0044
+     - 0.0007
      - at most 1
    * - Supply power, tt (mW)
      -
-     - 5.68
+     - 5.81
      -
      -
      - at most 12
    * - SR loop phase margin, codes 1, 8, 15 (deg)
-     - 79.2
-     - 79.3
-     - 82.4
-     - 79.4
+     - 77.2
+     - 78.1
+     - 81.5
+     - 78.2
      - at least 60
    * - Lowest input resistance, 0.9 to 2 GHz (ohm)
-     - 8.69
-     - 11.33
-     - 13.66
-     - 10.25
+     - 8.65
+     - 11.30
+     - 13.64
+     - 10.22
      - at least 0
 
-S12 and S22 by corner, from the same run: S12 at 915 MHz is -45.46 (tt),
--47.62 (ss_cold), -45.64 (ss_hot) and -45.89 dB (ff_cold); S22 at 915 MHz is
--12.63, -11.01, -11.19 and -8.45 dB, and its worst across the band is
--11.57, -9.76, -9.81 and -7.27 dB.
+S12 and S22 by corner, from the same run: S12 at 915 MHz is -45.45 (tt),
+-47.60 (ss_cold), -45.63 (ss_hot) and -45.86 dB (ff_cold); S22 at 915 MHz is
+-12.65, -11.01, -11.19 and -8.47 dB, and its worst across the band is
+-11.59, -9.76, -9.81 and -7.28 dB.
 
 The gate resistance of the MT and ST arrays is not in the extraction, which
 is of capacitance only, nor in the kit's transistor model. It is estimated
@@ -314,6 +317,107 @@ Gain against available input power at 915 MHz at the four corners, from the
 The two-tone output spectrum at tt, from the ``twotone`` run of the same
 signoff run on the extracted core.
 
+5.1 Settling, blocker recovery and supply rejection
+--------------------------------------------------
+
+Block ``bias_start`` closes two switches across the gate feeds, iref to the
+MT gate and srgate to the ST gate, for a pulse after the supply ramp
+and after every edge of a code pin, so the gate biases settle without the
+RC of the feeds. The next table holds the settling and recovery figures on
+the extracted core. Turn-on and the code steps come from bench ``turnon``
+(``signoff sim``, 2026-12-23, five corners, after the last change to
+bias_start), which ramps the supply and iref in 100 ns under a -40 dBm
+probe at 915 MHz, and reads each time against the operating point and the
+final gain. Recovery comes from bench ``compression`` of the signoff run
+of 2026-12-23, after a 0 dBm step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_hot_low_rc
+   * - Turn-on, gain within 0.2 dB and ST gate within 2 mV (us)
+     - 2 or less
+     - 0.91
+     - 0.59
+     - 1.24
+     - 0.65
+     - 0.73
+   * - Code 0 to 8, the same (us)
+     - none
+     - 0.95
+     - 1.02
+     - 0.83
+     - 0.69
+     - not settled in 1.2 us
+   * - Code 8 to 0, gain within 0.2 dB and MT gate within 2 mV (us)
+     - none
+     - 0.37
+     - 0.74
+     - 0.69
+     - 0.66
+     - not settled in 0.7 us
+   * - Recovery after 0 dBm, gain within 0.2 dB, MT and ST gates within 2 mV (us)
+     - 1 or less
+     - 0.47
+     - 0.45
+     - 0.44
+     - 0.41
+     - 0.40
+
+At ss_hot_low_rc the ST gate is 2.5 mV low 1.2 us after code 0 to 8, and
+the gain at code 0 is still 0.26 dB from its final value 0.7 us after
+code 8 to 0, because the MT bypass has little gate drive at 1.62 V and the
+step of the ST gate is carried onto the MT gate by Cc. A code change at
+1.62 V should therefore be followed by 1.5 us or more before the gain is
+relied on. No row holds the code steps, and longer records were not run.
+
+The supply rejection, rfout over board vdd through the 1 nH bond wire, is
+printed by bench ``ac`` (``signoff sim``, 2026-12-23, five corners). It is
+given in the next table. The ripple reaches out through Ld and is raised
+by the tank. Twice the on-chip decoupling would give -20.3 dB at 915 MHz at
+tt (scratch run) for four times the core's area, and is not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - tt (dB)
+     - ss_cold (dB)
+     - ss_hot (dB)
+     - ff_cold (dB)
+     - ss_hot_low_rc (dB)
+   * - 1 MHz
+     - -68.2
+     - -66.9
+     - -66.8
+     - -70.1
+     - -70.1
+   * - 10 MHz
+     - -47.0
+     - -45.9
+     - -45.9
+     - -48.1
+     - -48.0
+   * - 915 MHz
+     - -14.0
+     - -13.6
+     - -13.2
+     - -15.3
+     - -14.5
+
+The replica SR sets the ST current. Bench ``mgtr`` prints the ST current
+over 36 times the SR current (project row ``st_ratio``, 0.8 to 1.25): it is
+0.92 at tt with the ST drain at 0.725 V and the SR drain at 0.689 V, 0.88
+at ss_cold and 0.92 at ss_hot, ss_hot_low_rc and ff_cold (``signoff sim``
+of bench ``mgtr``, 2026-12-23), and 0.84 to 1.04 over the 20 mismatch
+samples of the signoff run of the same day. The rest of the gap is the DC drop on Ls and the common source.
+
 6 Secondary-bias code
 =====================
 
@@ -321,8 +425,8 @@ The code on code3 to code0 sets the SR current, and so the gate offset of ST,
 in 15 steps. Code 0 turns the legs off and pulls the ST gate to vss through
 the bias filter, which leaves the same match with ST idle. That mode is the
 comparison of the improvement row. The next table holds IIP3 against code at
-tt from ``make linearity`` (2026-12-23) on the extracted core, with the
-model beside it.
+tt from ``make linearity`` (2026-12-23, after the replica drain change) on
+the extracted core, with the model beside it.
 
 .. list-table::
    :header-rows: 1
@@ -333,54 +437,51 @@ model beside it.
      - IIP3, model (dBm)
    * - 0
      - ST off, grounded gate
-     - 1.33
-     - 2.17
+     - 1.34
+     - 2.18
    * - 2
      - low offset
-     - 5.07
-     - 6.84
+     - 5.41
+     - 7.27
    * - 3
      -
-     - no value, see below
-     - 8.51
+     - 6.77
+     - 8.88
    * - 4
      -
-     - 7.36
-     - 9.29
+     - 7.68
+     - 9.32
    * - 6
      -
      - 8.09
-     - 8.75
+     - 8.45
    * - 8
      - default
-     - 7.96
-     - 7.90
+     - 7.85
+     - 7.63
    * - 11
      -
-     - no value, see below
-     - 7.19
+     - 7.44
+     - 7.03
    * - 12
      -
-     - 7.46
-     - 7.05
+     - 7.34
+     - 6.93
    * - 15
      - highest offset
-     - 7.19
-     - 6.82
+     - 7.04
+     - 6.77
 
-IIP3 peaks at 8.09 dBm at code 6 and stays within 0.9 dB of it from code 5
-to code 15, so the default code needs no trim. At codes 3 and 11 the
-two-tone transient stopped at its first step (ngspice: timestep too small
-at the branch of the code0 source), so those codes have no transistor
-figure; a scratch rerun of code 3 with the gear method ran through, and
-the bench is unchanged. The model puts its peak of 9.29 dBm at code 4,
-1.9 dB above the transistors, and is within 0.45 dB of them from code 7 up
+IIP3 peaks at 8.09 dBm at code 6 and stays within 1.1 dB of it from code 5
+to code 15, so the default code needs no trim. The model puts its peak of
+9.32 dBm at code 4, 1.2 dB above the transistors' peak, and is up to
+2.1 dB high at code 3. It is within 0.45 dB of them from code 6 up
 (``make linearity``, the plot below).
 
-IIP3 depends on the tone level: at code 8 it is 9.45 dBm at -35 dBm per
-tone, 11.37 dBm at -30 dBm, 7.96 dBm at the specified -25 dBm and 2.29 dBm
+IIP3 depends on the tone level: at code 8 it is 8.97 dBm at -35 dBm per
+tone, 10.69 dBm at -30 dBm, 7.85 dBm at the specified -25 dBm and 2.18 dBm
 at -20 dBm, where fifth-order terms take over from the cancelled third.
-The model, a fifth-order evaluation at each level, stays near 7.9 dBm and
+The model, a fifth-order evaluation at each level, stays near 7.6 dBm and
 misses this.
 
 .. image:: linearity.png
@@ -450,7 +551,8 @@ The drawn core, from ``make picture``.
 ``gavlna/model.py`` is a Volterra model of the degenerated stage, built at
 each corner from sweeps and AC runs of the same netlist (design notes,
 section 12). The next table holds it beside the transistors on the extracted
-core, from ``make model`` (2026-12-23).
+core, from the ``model``, ``twotone``, ``ac`` and ``noise`` benches of
+``signoff run`` (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -463,42 +565,53 @@ core, from ``make model`` (2026-12-23).
      - NF model (dB)
      - NF transistors (dB)
    * - tt
-     - 7.90
-     - 7.96
-     - 12.24
-     - 12.42
+     - 7.63
+     - 7.85
+     - 12.30
+     - 12.48
      - 1.66
-     - 3.36
+     - 3.33
    * - ss_cold
-     - 7.35
-     - 7.37
-     - 12.66
-     - 12.79
+     - 6.62
+     - 7.15
+     - 12.72
+     - 12.85
      - 1.38
-     - 2.74
+     - 2.71
    * - ss_hot
-     - 7.56
-     - 7.44
-     - 11.13
-     - 11.29
+     - 7.22
+     - 7.28
+     - 11.17
+     - 11.32
      - 2.16
-     - 4.33
+     - 4.31
    * - ff_cold
-     - 4.73
-     - 6.19
-     - 12.97
-     - 13.19
-     - 1.18
-     - 2.38
+     - 4.08
+     - 5.65
+     - 13.04
+     - 13.26
+     - 1.17
+     - 2.35
 
-The IIP3 error is 0.06 dB at tt, against the specification's limit of 3 dB,
-and 1.46 dB at ff_cold. The model's NF leaves out the tank coil, the gate
-feeds, the gate resistance and MC and takes the long-channel gamma, so it
-reads 1.2 to 2.2 dB low. In 20 fixed-seed mismatch samples at tt on the
-extracted core (``signoff run``, 2026-12-23) the model gives 7.51 to
-8.36 dBm, every sample above the specification's -8 dBm. The mismatch
-samples are drawn on the extracted core, whose capacitance-only extraction
-leaves the DC sweeps as the schematic has them.
+The IIP3 error is 0.22 dB at tt in bench ``agreement``, against the
+specification's limit of 3 dB, and 1.57 dB at ff_cold. The model's NF
+leaves out the tank coil, the gate feeds, the gate resistance and MC and
+takes the long-channel gamma, so it reads 1.2 to 2.2 dB low.
+
+In 20 fixed-seed mismatch samples at tt (same run) the model gives 7.35 to
+7.85 dBm and the transistors 7.63 to 8.06 dBm, every sample above the
+specification's -8 dBm. Sample by sample the model is 0.06 to 0.40 dB from
+the transistors (project row ``model_sample_error``, 3 dB), and the two
+move together (correlation 0.77 over the samples). The model's mismatch
+figures are therefore consistent with the transistors in these samples,
+but they come from one corner and 20 samples and are not by themselves
+evidence of yield; the transistor rows ``mismatch_iip3`` and
+``mismatch_improvement`` hold the same samples. Against code the model is
+up to 2.1 dB high at code 3, where the cancellation is deepest and the
+fifth and higher orders, which grow with the tone level, decide the IM3
+(design notes, section 23). The mismatch samples are drawn on the
+extracted core, whose capacitance-only extraction leaves the DC sweeps as
+the schematic has them.
 
 10 Mixer, first cut
 ===================
@@ -524,11 +637,11 @@ from .noise with the quad held in one state.
      - Limit
    * - Conversion gain
      - -40 dBm at 915 MHz, IF over the available RF voltage
-     - 7.18 dB (10.35 dB at tt)
+     - 7.26 dB (10.49 dB at tt)
      - 6 dB or more
    * - Supply power
      - LO on, bias included, tt
-     - 6.22 mW
+     - 6.26 mW
      - 7.2 mW or less
    * - IF common mode
      - LO on
@@ -536,11 +649,11 @@ from .noise with the quad held in one state.
      - 0.5 to 0.8 V
    * - IIP3 at the RF source
      - 910 and 920 MHz, -12.5 dBm per tone
-     - 4.07 dBm (5.60 dBm at tt), unmet
+     - 3.85 dBm (5.43 dBm at tt), unmet
      - +5 dBm or more
    * - IIP3 over code 0
      - same, tt
-     - -1.12 dB, unmet
+     - -1.29 dB, unmet
      - 5 dB or more
    * - S11 through the balun
      - 902 to 928 MHz
@@ -556,11 +669,11 @@ from .noise with the quad held in one state.
      - -50 dBm or less
    * - SSB noise figure, estimate
      - image band doubled
-     - 18.4 to 22.8 dB, unmet
+     - 18.3 to 22.7 dB, unmet
      - 14 dB or less
 
-The cascade at tt, with each block at its own iref and code 8, gives 21.7 dB
-of conversion gain and -5.64 dBm of IIP3 at the amplifier's input, against
+The cascade at tt, with each block at its own iref and code 8, gives 21.9 dB
+of conversion gain and -5.88 dBm of IIP3 at the amplifier's input, against
 20 dB and -6 dBm. Its SSB noise estimate, with the 825 MHz band taken
-through the amplifier and the board filter, is 9.72 dB against 6 dB. The
+through the amplifier and the board filter, is 9.59 dB against 6 dB. The
 mixer's design and its failures are in the design notes, section 18.

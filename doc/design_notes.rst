@@ -150,9 +150,10 @@ The first transient showed a gain of -50 dB. The MT gate charges through its
 feed resistor (19 kohm) into the 100 pF board DC block, a time constant of
 1.9 us, and the MR gate filter (20 kohm, 4 pF) adds its own. The board DC
 block is now 12 pF (Lg 22 nH absorbs its reactance), the MT feed is 10 kohm
-and the MR filter 5 kohm. The bias then settles in about 1.5 us, and the
-transient bench takes its idle window from 1.8 to 2.0 us and switches the
-tone on at 2.0 us.
+and the MR filter 5 kohm. The bias then seemed to settle in about 1.5 us.
+Section 19 shows that it did not, and how bias_start mends it. The
+transient bench now takes its idle window from 1.3 to 1.5 us, after the
+longest turn-on of bench ``turnon``, and switches the tone on at 1.5 us.
 
 6 Bias details found on the way
 ===============================
@@ -974,3 +975,179 @@ The mixer's two-tone runs take their 100 ns window after 50 ns. Moving the
 window to start at 40 and 30 ns changed the IIP3 at tt by 0.02 dB at
 -12.5 dBm per tone and by 0.09 dB at -25 dBm (the records of the signoff run
 of 2026-12-23, schematic), so the quad and node A have settled by 50 ns.
+
+19 Turn-on and code steps
+=========================
+
+Against the operating point, the first bench ``turnon`` (scratch runs at tt
+on the schematic, no RF tone) put the ST gate within 2 mV only 3.8 us after
+the supply ramp and 4.4 us after code 0 to 8, and the MT gate 2.9 and
+3.8 us. The transient bench's idle window at 1.8 us sat 12 mV from the ST
+gate's final value. The slow parts are RC. The MT gate is fed from the MR
+diode through 5 and 10 kohm and carries the 12 pF board DC block, Cc and
+its own gates, about 24 pF. The ST gate is fed through 50 and 19 kohm and
+hangs on Cc. Halving the feeds (5 kohm each) brought the ST gate to 1.0 us
+and the MT gate to 1.7 us, but the feeds sit on the RF input and the NF
+has no margin left, so the feeds stay.
+
+``bias_start`` bypasses both feeds instead. Each code pin has a 48 ns RC
+copy, and a PMOS pair raises the bit's own flag while the pin and its copy
+differ. Any flag empties a retriggerable RC timer, whose capacitor also
+starts empty at power-up, and the timer holds two low-threshold switches
+closed, iref to the MT gate and srgate to the ST gate, with a 5 uA sink on
+srgate. The feeds carry no DC current, so the bias is the same when the
+switches open (within 1 uV in an operating point with and without the
+block). bias_aux now also pulls srgate down at code 0, since the follower
+cannot. The switches leave about 1 fF on rfin and 0.6 fF on gst. In a
+scratch sp run on the schematic at tt the first cut of the block moved S11
+at 915 MHz by 0.03 dB and S21 by 0.002 dB.
+
+The first cut, with a 0.42 um ST switch, a 10 uA sink and a pulse of about
+0.55 us, settled in 0.54 us at tt on the extracted core but failed at
+1.62 V. Three further forms were run at ss_cold and ss_hot on the extracted
+core (bench ``turnon``, against the operating point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Turn-on, ss_cold
+     - Turn-on, ss_hot
+     - Code 0 to 8, ss_cold
+     - Code 0 to 8, ss_hot
+   * - First cut
+     - ST 10.5 mV off at 1.4 us
+     - settled
+     - not run to a figure
+     - ST 15.8 mV off at 1.2 us
+   * - Pulse 1.6 times longer
+     - ST 4.5 mV off at 1.4 us
+     - settled
+     - ST 18.3 mV off
+     - ST 2.5 mV off
+   * - 1 um ST switch, 5 uA sink
+     - 0.58 us
+     - 0.72 us
+     - ST 36.0 mV off
+     - ST 8.7 mV off
+   * - Both
+     - 0.58 us
+     - 1.13 us
+     - ST 8.6 mV off
+     - 0.69 us
+   * - Both, 50 fF on hold, as built
+     - 0.59 us
+     - 1.24 us
+     - 1.02 us
+     - 0.83 us
+
+The 50 fF capacitor on hold, the node between the first two inverters of
+the pulse buffer, is there for the simulator. Without it the two-tone runs
+of bench ``mgtr`` stopped on their first step at ss_hot and ss_hot_low_rc
+(timestep too small at hold), with abstol at 1e-13 A and at 1e-14 A; it
+also lengthens the pulse a little. The 10 uA sink left the ST gate low at
+the end of the pulse at ss_cold. At
+1.62 V the MT switch has only 0.8 V of gate drive (5.3 kohm against
+1.4 kohm at 1.8 V). After code 0 to 8 the ST gate rises by 0.68 V, and Cc
+carries that step onto the MT gate, which overshoots by 160 mV at ss_cold
+and drives the supply current to 8 mA before the weak switch brings it
+back. That step is still 2.5 mV off 1.2 us after the edge at
+ss_hot_low_rc, and bench ``turnon`` prints it as not measured there. No row
+holds it. Turn-on takes 0.59 to 1.24 us over the five corners (``signoff
+sim`` of bench ``turnon``, 2026-12-23), inside the 2 us of row ``turnon``
+and above its aim of 1 us at ss_hot.
+
+Bench ``turnon`` reads its record at 15 samples a period and takes 64 s a
+corner on average in the signoff run of 2026-12-23, with eight runs in
+parallel, a little over a minute. Its phases end at 1.5, 2.3 and 3.5 us,
+so a turn-on of more than about 1.3 us would be reported as not settled
+rather than measured.
+
+A bench fault is worth keeping. The first board section stepped the code
+with ``{from3} + {bit3 - from3}*v(codestep)``, and ngspice pasted the braced
+difference in as text, so a bit that stayed high stood at 2 vdd in every
+operating point. The terms are now in parentheses.
+
+20 Replica drain
+================
+
+xcr, which holds the SR drain, was still a 0.42/0.15 um thin-oxide device
+with its gate on vdd after MC became thick oxide. The SR drain sat 72 mV
+above the ST drain at tt, and ST carried 0.82 of 36 times the SR current
+(bench ``mgtr``, extracted core). xcr is now an nfet_g5v0d10v5 of
+1.75/0.5 um, at MC's current density at code 8 (7 uA against 3.2 mA in
+800 um). The SR drain now sits 36 mV below the ST drain at tt and the
+ratio is 0.92, 0.84 to 1.04 over the 20 mismatch samples. The rest of the
+gap is the DC drop on Ls and the common source, which SR does not see.
+Project row ``st_ratio`` holds the ratio between 0.8 and 1.25 at every
+corner. The improvement at tt went from 6.64 to 6.52 dB (bench ``mgtr``),
+the lowest mismatch sample from 6.42 to 6.19 dB, and IIP3 still peaks at
+code 6 (``make linearity``).
+
+With the thick xcr and before bias_start, the code-0 run of bench
+``mgtr`` stopped at its first step at tt on the schematic (timestep too
+small at gst_gate). With bias_start and the capacitor on its hold node the
+bench runs at every corner at its own tolerances.
+
+The ST and SR currents come from an expanded listing of the simulated
+netlist, since the extracted core names its devices by number. ngspice's
+savecurrents option ended every run on this netlist in a segmentation fault
+at exit, so ``gavlna/mgtr.py`` finds ST and SR by their nets in the listing
+and reads their drain currents in an operating point of its own.
+
+21 Blocker recovery
+===================
+
+Bench ``compression`` now returns to -30 dBm after its 0 dBm step and holds
+that level for 1.05 us. Windows of 10 periods slide a period at a time, and
+the recovery time runs from the end of the 0 dBm step to the end of the
+last window whose gain is more than 0.2 dB, or whose MT or ST gate is more
+than 2 mV, from the first -30 dBm step. Recovery takes 0.40 to 0.47 us over
+the five corners (signoff run 2026-12-23), inside the 1 us of row
+``recovery``.
+
+The bench took 4.5 minutes a corner. It now steps -30, -12, -10, -8, -6,
+-4, -2 and 0 dBm, each level for 165 ns after a first level of 110 ns, at
+36 samples a period, and reads each crest from a parabola through its
+samples. It takes 135 s a corner on average in the same run, with eight
+runs in parallel. The drift between the last two windows of a step is at
+most 1.38 mV over the corners, against 2 mV. Against the signoff run
+before the change, P1dB at tt went from -7.62 to -7.65 dBm and the stress
+figures moved by 1.6 % at most (the ESD diodes at tt, 1.56 to 1.54 V),
+with the replica drain change of section 20 in the same comparison.
+
+22 Supply rejection
+===================
+
+The supply rejection, rfout over board vdd, is printed by bench ``ac``. At
+915 MHz it is -13.2 to -15.3 dB over the corners, at 10 MHz -45.9 to
+-48.1 dB and at 1 MHz -66.8 to -70.1 dB. The ripple reaches out through
+Ld, and the tank raises it by its loaded Q. Eight more decoupling units
+(600 pF, 0.35 ohm of damping) give -20.3 dB at 915 MHz at tt in a scratch
+run, for eight more MOS units of about 4800 um2 each, four times the drawn
+core, and a less damped bond-wire resonance near 200 MHz. The decoupling is
+left as it is.
+
+23 The model, sample by sample
+==============================
+
+With the thick cascode the model follows the transistors sample by sample.
+Over the 20 fixed-seed samples of the agreement bench at tt the model gives
+7.24 to 8.03 dBm and the transistors 7.71 to 8.11 dBm, with a magnitude of
+error of 0.02 to 0.54 dB (``signoff sim`` of bench ``agreement`` with 20
+samples, 2026-12-23, before the code-pin fix of section 19), and 0.06 to
+0.40 dB in the signoff run of the same day. The mismatch bench now runs the
+two-tone transient beside the model in each sample, and project row
+``model_sample_error`` holds each sample to 3 dB.
+
+Against code the model is still high where the cancellation is deepest:
++2.1 dB at code 3 and +1.7 dB at code 4, within 0.45 dB from code 6 up
+(``make linearity``). Two runs at code 3 show what it misses. At -35 dBm
+per tone the transistors give 8.89 dBm and the model 9.54 dBm, 0.65 dB
+apart, against 2.1 dB at -25 dBm. With the bond wire set to 1 fH, so that
+MC's gate sits on an ideal supply, the transistors give 6.26 dBm against
+6.77 dBm, further from the model. The missing part therefore grows with
+the level, as the fifth and higher orders do, and is not the supply node of
+MC's gate. The model stops at fifth order. A seventh order needs the linear
+transfers to 7 times 920 MHz (the grid now ends at 5.12 GHz) and a seventh
+degree in the gate axis of the pair's fit, and has not been tried.

@@ -263,9 +263,10 @@ with the check that catches each.
 ====================================
 
 The amplifier as signed off was reviewed again on its extracted core, by
-stepped-tone and schematic scratch runs. The table below holds findings W1,
-W2 and W4 in the same form; W3 and W5 are not mended yet. Case D1 is a
-reading of the first redraw that the runs showed to be wrong.
+stepped-tone and schematic scratch runs, and a second time after the
+thick-oxide cascode. The table below holds findings W1 to W7 in the same
+form. Case D1 is a reading of the first redraw that the runs showed to be
+wrong.
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +317,56 @@ reading of the first redraw that the runs showed to be wrong.
        coil model has series loss and no shunt capacitance.
      - Read against ``spice/gavlna.spice``, ``spice/input_match.spice``,
        ``spice/tank.spice`` and ``benches/board.spice``
+   * - W3
+     - In the 20 mismatch samples before the thick cascode, the model's IIP3
+       ran against the transistors' (sample 11: 15.53 against 9.69 dBm), and
+       the model peaked at code 5 where the transistors did not.
+     - major
+     - Project row ``model_sample_error`` holds the magnitude of model less
+       transistor IIP3 to 3 dB in each of the 20 samples; the mismatch bench
+       runs the two-tone transient beside the model in each sample. With the
+       thick cascode the worst sample is 0.40 dB off. ``make linearity``
+       prints the error at codes 0 to 15, at most +2.1 dB at code 3. At
+       code 3 the model is 0.65 dB high at -35 dBm per tone and 2.1 dB high
+       at -25 dBm, and an ideal supply moves the transistors 0.5 dB away
+       from the model, so the level dependence of the higher orders is what
+       it misses (design notes, section 23).
+     - Row ``model_sample_error`` (signoff run 2026-12-23), ``make
+       linearity``, scratch two-tone runs at code 3
+   * - W5
+     - At ss_hot on the schematic the bias took about 3 us to settle after a
+       mode change. The slow parts were the RC of the gate feeds into the
+       board DC block and Cc, 3.8 us for the ST gate after turn-on and 4.4 us
+       after code 0 to 8 at tt.
+     - major
+     - Block ``bias_start`` bypasses both gate feeds for a pulse after the
+       supply ramp and after every code edge, and bias_aux
+       pulls srgate down at code 0 (design notes, section 19). Turn-on takes
+       0.59 to 1.24 us over the corners; code 0 to 8 takes 0.69 to 1.02 us
+       and is still 2.5 mV off 1.2 us after the step at ss_hot_low_rc.
+     - Bench ``turnon`` and project row ``turnon`` at every corner (2 us,
+       aim 1 us); planted fault ``tests/faults/start_bypass_open.patch``;
+       ``tests/test_turnon.py``
+   * - W6
+     - The SR drain sat 0.07 to 0.10 V above the ST drain, because xcr was
+       a thin-oxide device with its gate on vdd while MC is thick oxide. The
+       ST current was 0.82 of 36 times SR at tt.
+     - minor
+     - xcr is an nfet_g5v0d10v5 of 1.75/0.5 um, at MC's current density at
+       code 8, and the core is redrawn. The SR drain now sits 36 mV below
+       the ST drain at tt and the ratio is 0.92; the improvement at tt went
+       from 6.64 to 6.52 dB, and IIP3 still peaks at code 6 (design notes,
+       section 20).
+     - Bench ``mgtr`` prints ``st_ratio`` with both drain voltages at every
+       corner; ``signoff run signoff/lna_core.toml`` (DRC, LVS)
+   * - W7
+     - Board vdd to rfout was -13.7 dB at 915 MHz in AC at tt, through Ld.
+     - minor
+     - Bench ``ac`` prints the supply rejection at 1, 10 and 915 MHz; it is
+       -13.2 to -15.3 dB at 915 MHz over the corners. Twice the decoupling
+       gives -20.3 dB at tt in a scratch run, for eight more MOS units of
+       about 4800 um2 each, and is not adopted (design notes, section 22).
+     - Bench ``ac`` at every corner; datasheet section 5
    * - D1
      - A scratch .ac of the ESD diode gives the same impedance with and
        without rs_int, which was read as rs_int doing nothing. Dropping it

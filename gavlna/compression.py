@@ -44,6 +44,11 @@ RECORDED = {
 }
 
 Step = namedtuple("Step", "number first stop emf pin_dbm")
+
+# Gate biases held during the steps and after them, and the window over
+# which the recovery is read
+GATES                   = ("rfin", "gst")
+RECOVERY_WINDOW_PERIODS = 10
 Stress = namedtuple("Stress", "figure volts device pair rating_v")
 
 
@@ -111,6 +116,8 @@ def nets(columns, path="record"):
 def find_steps(time, envelope, window_samples):
     """Plateaus of the source EMF amplitude, each at least two windows long.
 
+    The levels rise from plateau to plateau, except that a last plateau may
+    fall back to the first level, for the recovery after the highest step.
     Windows end at stop, the last sample of the plateau, so that a window
     over the last step still ends inside the record.
     """
@@ -132,10 +139,19 @@ def find_steps(time, envelope, window_samples):
         if stop - first < 2 * window_samples:
             raise WaveformError(f"step {number}: {stop - first} samples, fewer than two windows "
                                 f"of {window_samples}")
-        if found and emf <= found[-1].emf:
+        last = number == len(steps)
+        if found and emf <= found[-1].emf and not (last and len(found) > 1
+                                                   and abs(emf - found[0].emf) <= 1e-6 * emf):
             raise WaveformError(f"step {number}: the source does not rise from the step before")
         found.append(Step(number, first, stop, emf, dbm(emf / 2, SOURCE_OHM)))
     return found
+
+
+def split_recovery(steps):
+    """The rising steps, and the recovery plateau at the first level or None."""
+    if len(steps) > 2 and steps[-1].emf < steps[-2].emf:
+        return steps[:-1], steps[-1]
+    return steps, None
 
 
 def describe(step):
@@ -191,15 +207,75 @@ def compression_point(powers, gains, drop_db=1.0):
 
 
 # ============================================================================
+# Recovery
+# ============================================================================
+def recovery_time(time, voltages, reference, highest, plateau, frequency, window_periods,
+                  gain_db=0.2, settle_v=2e-3):
+    """Seconds from the end of the highest step until the gain and both gates stay settled.
+
+    Windows of window_periods slide one period at a time over the recovery
+    plateau. Each gives the tone gain and the mean of each gate, which are
+    compared with the last window of the first step, the level before the
+    blocker. The time is the end of the last window that is outside, or the
+    end of the first window when none is. A plateau that ends outside is
+    an error, since its recovery cannot be told.
+    """
+    period = int(round(1 / (frequency * (time[1] - time[0]))))
+    samples = window_periods * period
+    start = reference.stop - samples
+    ref_gain = dbm(tone_amplitude(time, voltages["rfout"], frequency, time[start],
+                                  time[reference.stop])) - reference.pin_dbm
+    ref_gate = {gate: float(np.mean(voltages[gate][start:reference.stop])) for gate in GATES}
+    begin = plateau.first
+    worst = {"gain": 0.0, **{gate: 0.0 for gate in GATES}}
+    last_bad, offsets = None, range(0, plateau.stop - begin - samples + 1, period)
+    for offset in offsets:
+        first, stop = begin + offset, begin + offset + samples
+        gain = dbm(tone_amplitude(time, voltages["rfout"], frequency, time[first],
+                                  time[stop])) - plateau.pin_dbm
+        moved = {"gain": gain - ref_gain}
+        moved.update({gate: float(np.mean(voltages[gate][first:stop])) - ref_gate[gate]
+                      for gate in GATES})
+        outside = abs(moved["gain"]) > gain_db or any(abs(moved[gate]) > settle_v for gate in GATES)
+        if outside:
+            last_bad = stop
+        if offset == offsets[-1]:
+            worst = moved
+    if last_bad is not None and last_bad >= plateau.stop - period:
+        raise WaveformError(f"{describe(plateau)}: not recovered at the end of the record "
+                            f"(gain {worst['gain']:+.3f} dB, rfin {worst['rfin'] * 1e3:+.2f} mV, "
+                            f"gst {worst['gst'] * 1e3:+.2f} mV)")
+    end = last_bad if last_bad is not None else begin + samples
+    return float(time[end] - time[highest.stop]), worst
+
+
+# ============================================================================
 # Stress
 # ============================================================================
+def peak(values):
+    """Largest magnitude, with a parabola through the largest sample and its neighbours.
+
+    The record holds about 36 samples a period, so the sampled maximum of a
+    sine alone can sit 0.4 % below its crest.
+    """
+    magnitude = np.abs(values)
+    index = int(np.argmax(magnitude))
+    if index == 0 or index == len(values) - 1:
+        return float(magnitude[index])
+    before, here, after = magnitude[index - 1:index + 2]
+    bend = before - 2 * here + after
+    if bend >= 0:
+        return float(here)
+    return float(here - (after - before) ** 2 / (8 * bend))
+
+
 def device_stress(voltages, first, stop, devices=DEVICES):
     """Largest voltage across any two terminals, by figure, over [first, stop)."""
     worst = {}
     for device in devices:
         for (name_a, net_a), (name_b, net_b) in itertools.combinations(device.terminals, 2):
             across = voltages[net_a][first:stop] - voltages[net_b][first:stop]
-            volts = float(np.max(np.abs(across)))
+            volts = peak(across)
             pair = f"{name_a}-{name_b}"
             if device.figure not in worst or volts > worst[device.figure].volts:
                 worst[device.figure] = Stress(device.figure, volts, device.name, pair,
@@ -213,9 +289,8 @@ def device_stress(voltages, first, stop, devices=DEVICES):
 def figures(time, voltages, frequency, window_periods, settle_v):
     """Figures of a stepped-tone record, voltages by net as from nets()."""
     window_samples = int(round(window_periods / (frequency * (time[1] - time[0]))))
-    steps = find_steps(time, voltages["env"], window_samples)
-    drifts = check_settled(steps, {"rfin": voltages["rfin"], "gst": voltages["gst"]},
-                           window_samples, settle_v)
+    steps, plateau = split_recovery(find_steps(time, voltages["env"], window_samples))
+    drifts = check_settled(steps, {gate: voltages[gate] for gate in GATES}, window_samples, settle_v)
     gains = step_gains(time, voltages["rfout"], steps, frequency, window_samples)
     top = steps[-1]
     first = top.stop - window_samples
@@ -227,6 +302,9 @@ def figures(time, voltages, frequency, window_periods, settle_v):
         "gain_ss_db": gains[0],
         "stress": device_stress(voltages, first, top.stop),
         "cas_min_v": float(np.min(voltages["cas"][first:top.stop])),
+        "recovery": (None if plateau is None else
+                     recovery_time(time, voltages, steps[0], top, plateau, frequency,
+                                   RECOVERY_WINDOW_PERIODS, settle_v=settle_v)),
     }
 
 

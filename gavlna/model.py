@@ -517,8 +517,8 @@ def probe_amplifier(text):
     body = [line for line in lines[1:-1]]
 
     def core(fields):
-        if fields[-1] != "lna_core" or len(fields) != 15:
-            raise ModelError("the core instance is not 13 nets and lna_core")
+        if fields[-1] != "lna_core" or len(fields) != 16:
+            raise ModelError("the core instance is not 14 nets and lna_core")
         return fields[:-1] + ["cas", "lna_core_probe"]
 
     def match(fields):
@@ -702,7 +702,8 @@ def run_ngspice(folder, name, text):
     with open(log, "w") as handle:
         handle.write(run.stdout + run.stderr)
     errors = [line for line in (run.stdout + run.stderr).splitlines()
-              if line.startswith("Error") or "Warning from checkvalid" in line]
+              if line.startswith("Error") or "Warning from checkvalid" in line
+              or "Timestep too small" in line or "simulation(s) aborted" in line]
     if run.returncode or errors:
         raise ModelError(f"ngspice failed on {path}: {errors[:3] or run.returncode}")
     return dict((match.group(1), float(match.group(2))) for match in
@@ -817,7 +818,7 @@ def main(argv=None):
         point, pair, network, gate_ohm = model_run(header, netlist, folder)
         values = figures(point, pair, network, gate_ohm, temperature_c)
         model_iip3 = dict(values)["model_iip3_dbm"]
-        if arguments.mode == "agreement":
+        if arguments.mode in ("agreement", "mismatch"):
             transistors = transistor_run(header, netlist, folder)
             values += [("iip3_dbm", transistors["iip3_dbm"]),
                        ("iip3_low_dbm", transistors["iip3_low_dbm"]),

@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from gavlna.compression import analyse, describe
+from gavlna.compression import analyse, describe, load_record
+from gavlna.turnon import Phase, settling
 from gavlna.mixer import (conversion_gain_db, load_reflections, mixer_iip3, tone_dbm,
                           worst_return_db)
 from gavlna.noise import noise_figure_db
@@ -25,12 +26,19 @@ FFT_STOP_S      = 300e-9
 # Single tone after start-up, as in benches/transient.sp
 TONE_HZ         = 915e6
 TONE_SINGLE_DBM = -30.0
-GAIN_START_S    = 2100e-9
+GAIN_START_S    = 1600e-9
 GAIN_PERIODS    = 100
 
 # Stepped tone, as in benches/compression.sp
 COMPRESSION_WINDOW_PERIODS = 50
 SETTLE_V                   = 2e-3
+
+# Turn-on and code steps, as in benches/turnon.sp
+TURNON_PIN_DBM = -40.0
+TURNON_RAMP_S  = 100e-9
+TURNON_OFF_S   = 1500e-9
+TURNON_ON_S    = 2300e-9
+TURNON_STOP_S  = 3500e-9
 
 # Mixer, as in benches/mixer_transient.sp and benches/mixer_twotone.sp
 LO_HZ              = 870e6
@@ -91,7 +99,7 @@ def twotone(folder):
         say(name, result[name])
 
 
-def mgtr(folder):
+def mgtr_figures(folder):
     default = iip3_of(os.path.join(folder, "mgtr_default.dat"))
     grounded = iip3_of(os.path.join(folder, "mgtr_code0.dat"))
     say("iip3_default_dbm", default["iip3_dbm"])
@@ -160,6 +168,67 @@ def compression(folder):
         say(stress.figure, stress.volts)
         print(f"{stress.figure} is {stress.device} {stress.pair}, rated {stress.rating_v:g} V")
     say("cas_min_v", result["cas_min_v"])
+    if result["recovery"] is None:
+        raise WaveformError("the record has no recovery step after the highest level")
+    seconds, moved = result["recovery"]
+    say("recovery_us", seconds * 1e6)
+    print(f"at the end of the recovery step: gain {moved['gain']:+.3f} dB, rfin "
+          f"{moved['rfin'] * 1e3:+.3f} mV, gst {moved['gst'] * 1e3:+.3f} mV from the first step")
+
+
+def operating_point(path, names):
+    """Values that a deck wrote as lines 'name = value', exactly the names given."""
+    try:
+        with open(path) as handle:
+            pairs = [line.split(" = ") for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such file")
+    try:
+        found = {name.strip(): float(value) for name, value in pairs}
+    except ValueError:
+        raise WaveformError(f"{path}: a line is not 'name = value'")
+    if sorted(found) != sorted(names):
+        raise WaveformError(f"{path}: holds {', '.join(sorted(found)) or 'nothing'}, "
+                            f"expected {', '.join(names)}")
+    return found
+
+
+def turnon(folder):
+    time, columns = load_record(os.path.join(folder, "turnon.dat"))
+    names = {"rfout": "v(rfout)", "rfin": "v(rfin)", "gst": "v(xdut.gst)",
+             "supply": "i(vsup)"}
+    missing = [vector for vector in names.values() if vector not in columns]
+    if missing:
+        raise WaveformError(f"turnon.dat lacks {', '.join(missing)}")
+    rfout, rfin, gst = (columns[names[net]] for net in ("rfout", "rfin", "gst"))
+
+    point = operating_point(os.path.join(folder, "turnon_op.txt"), ("op_rfin", "op_gst"))
+    at_code8 = {"rfin": point["op_rfin"], "gst": point["op_gst"]}
+
+    def settle(phase, held, gain_db=0.2, finals=None):
+        gates = {"rfin": (rfin, "rfin" in held), "gst": (gst, "gst" in held)}
+        return settling(time, rfout, gates, phase, TONE_HZ, TURNON_PIN_DBM, gain_db, finals=finals)
+
+    ramp = Phase("turn-on", TURNON_RAMP_S, TURNON_OFF_S)
+    off = Phase("code 8 to 0", TURNON_OFF_S, TURNON_ON_S)
+    back = Phase("code 0 to 8", TURNON_ON_S, TURNON_STOP_S)
+    start = settle(ramp, ["gst"], finals=at_code8)
+    say("turnon_us", start.seconds * 1e6)
+    say("turnon_mt_us", settle(ramp, ["rfin"], gain_db=float("inf"), finals=at_code8).seconds * 1e6)
+    # No row holds the code steps, so a step that has not settled in the
+    # record is printed as such, with no figure.
+    for name, phase, held, finals in (("code_settle_us", back, ["gst"], at_code8),
+                                      ("code_off_us", off, ["rfin"], None)):
+        try:
+            say(name, settle(phase, held, finals=finals).seconds * 1e6)
+        except WaveformError as error:
+            print(f"{name} not measured: {error}")
+    stop = int(round((TURNON_OFF_S - time[0]) / (time[1] - time[0])))
+    window = slice(stop - int(round(50 / (TONE_HZ * (time[1] - time[0])))), stop)
+    say("gain_db", start.final_gain_db)
+    say("supply_ma", -float(np.mean(columns[names["supply"]][window])) * 1e3)
+    print(f"final gates after turn-on: MT {start.final_gates['rfin']:.4f} V, "
+          f"ST {start.final_gates['gst']:.4f} V")
 
 
 def mixer_transient(folder):
@@ -210,7 +279,7 @@ def frontend(folder):
     say("iip3_high_dbm", result["iip3_high_dbm"])
 
 
-BENCHES = {"twotone": twotone, "mgtr": mgtr, "transient": transient, "ac": ac,
+BENCHES = {"twotone": twotone, "mgtr": mgtr_figures, "transient": transient, "turnon": turnon, "ac": ac,
            "stability": stability, "noise": noise, "compression": compression,
            "mixer_transient": mixer_transient, "mixer_twotone": mixer_twotone,
            "mixer_ac": mixer_ac, "frontend": frontend}

@@ -19,7 +19,8 @@ set leg_l      5
 set mir_w      8
 set mir_l      1
 set switch_w   0.42
-set cr_w       0.42
+set cr_w       1.75
+set cr_l       0.5
 set fol_w      8
 set logic_pw   1
 set logic_nw   0.42
@@ -350,13 +351,13 @@ foreach bit {0 1 2 3} {
     set x [fet sw$bit nfet_01v8 [expr {$switch_w * (1 << $bit)}] $short_l 1 $x $top]
     set x [expr {$x + $gap}]
 }
-set x [fet cr nfet_01v8 $cr_w $short_l 1 $x $top]
-set x [fet fol nfet_01v8_lvt $fol_w $short_l 1 [expr {$x + $gap}] $top]
+set x [fet cr nfet_g5v0d10v5 $cr_w $cr_l 1 [expr {$x + $well_gap - $gap}] $top]
+set x [fet fol nfet_01v8_lvt $fol_w $short_l 1 [expr {$x + $well_gap}] $top]
 set x [fet mirror pfet_01v8_lvt $mir_w $mir_l 3 [expr {$x + $well_gap}] $top]
 set x [fet nor_p pfet_01v8 $logic_pw $short_l 4 [expr {$x + $well_gap}] $top]
 set x [expr {$x + $well_gap - $gap}]
 set pulls {nor_n3 off code3 nor_n2 off code2 nor_n1 off code1 nor_n0 off code0 \
-           pull_vbst vbst off pull_srtop srtop off}
+           pull_vbst vbst off pull_srtop srtop off pull_srgate srgate off}
 foreach {name drain gate} $pulls {
     set x [fet $name nfet_01v8 $logic_nw $short_l 1 [expr {$x + $gap}] $top]
 }
@@ -428,7 +429,7 @@ proc plate_tab {name channel} {
 
 # cs starts below MC, so rows 3 to 5 and cf alone set the column.
 set right 0
-foreach name {pull_srtop legs_a} {
+foreach name {pull_srgate legs_a} {
     set right [expr {max($right, $dev($name,right))}]
 }
 mim cf $cf_side $x0 $dev(fol,top)
@@ -517,7 +518,7 @@ paint_cuts
 # ============================================================================
 # Ports
 # ============================================================================
-foreach {net channel} {rfin g1 gst c12 src r1 out mc_a iref c12 vbmt c43 vbst c43 \
+foreach {net channel} {rfin g1 gst c12 src r1 out mc_a iref c12 vbmt c43 vbst c43 srgate c43 \
                        code3 c24 code2 c24 code1 c24 code0 c24 vdd c24 vss c24} {
     set y $track($channel,$net)
     if {$net eq "out"} {

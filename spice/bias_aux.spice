@@ -2,7 +2,7 @@
 * bias_aux.spice   code-weighted bias for the secondary transistor
 * ----------------------------------------------------------------------------
 
-.subckt bias_aux vbmt vbst code3 code2 code1 code0 srtop srfol vdd vss
+.subckt bias_aux vbmt vbst code3 code2 code1 code0 srtop srfol srgate vdd vss
 
 * code legs, weights 1 2 4 8
 * The unit mirrors vbmt at long L to reach about 2 uA from the replica MR, so
@@ -42,7 +42,7 @@ xpo     srtop  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1
 * bend the code law and the ST to SR ratio. Hold SR drain one cascode drop below
 * vdd instead, as MC holds ST, and close the diode through a follower.
 xsr     srdrain srgate vss    vss  sky130_fd_pr__nfet_01v8     w=12.8 l=0.15 nf=1 ad=3.712  as=3.712  pd=26.18  ps=26.18  $ one ST unit, 1.9 um^2 for ST current matching
-xcr     srtop  vdd    srdrain vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum width, holds the SR drain near the ST drain
+xcr     srtop  vdd    srdrain vss  sky130_fd_pr__nfet_g5v0d10v5 w=1.75 l=0.5  nf=1 ad=0.5075 as=0.5075 pd=4.08   ps=4.08   $ thick oxide like MC at its current density, so the SR drain tracks cas
 xfol    vdd    srfol  srgate vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ low threshold keeps PMOS and cascode headroom
 xfsink  srgate vbmt   vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=5    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ one leg unit, 2 uA follower bias
 xccomp  srtop  vss                sky130_fd_pr__cap_mim_m3_1    w=20   l=20 $ 0.8 pF dominant pole for the SR loop
@@ -63,8 +63,11 @@ xnn3    off    code0  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1
 
 * pull-downs at code 0
 * With no leg current the PMOS output leakage lifts srtop and turns on the
-* follower, so srtop is pulled down along with vbst.
+* follower, so srtop is pulled down along with vbst. The follower cannot pull
+* srgate down either, so srgate is pulled down too, and bias_start empties
+* the ST gate through its bypass rather than through xraux and xrs.
 xoff    vbst   off    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ only discharges xcs, no DC load
 xofftop srtop  off    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ only sinks PMOS leakage
+xoffsr  srgate off    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ no DC load, empties the ST gate at code 0
 
 .ends bias_aux

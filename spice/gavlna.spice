@@ -3,10 +3,11 @@
 * ----------------------------------------------------------------------------
 
 .subckt gavlna rfin rfout iref code3 code2 code1 code0 vdd vss
-xcore   rfin_gate gst_gate src out iref vbmt vbst code3 code2 code1 code0 vdd vss  lna_core
+xcore   rfin_gate gst_gate src out iref vbmt vbst srgate code3 code2 code1 code0 vdd vss  lna_core
 xmatch  rfin gst src vbmt vbst vdd vss                                   input_match
 xtank   out rfout vdd vss                                                tank
 xdecap  vdd vss                                                          supply_decap
+xstart  code3 code2 code1 code0 iref rfin srgate gst vdd vss             bias_start
 
 * ============================================================================
 * Estimated wire loads
@@ -19,6 +20,8 @@ cwgst   gst    vss  10f    $ from Cc to the core edge
 cwsrc   src    vss  40f    $ common source strap from the core to the Ls and trap pads
 cwout   out    vss  40f    $ cascode drain from the core to the Ld pad
 cwvdd   vdd    vss  60f    $ supply ring around the core and the decap
+cwsrg   srgate vss  15f    $ srgate from the core edge to the bias_start switch
+cwstart rfin   vss  2f     $ bypass switch stub beside the MT gate feed
 
 * ============================================================================
 * Gate resistance

@@ -9,5 +9,5 @@ xgm     gp gn sp sn ap an vdd vss                                 mix_gm
 xquad   ap an glp gln ifp ifn vbmt vdd vss                        switch_quad
 xlob    lop lon glp gln vgq vgq vdd vss                           lo_bias
 xmain   iref vbmt vss                                             bias_main
-xaux    vbmt vbst code3 code2 code1 code0 srtop srtop vdd vss     bias_aux
+xaux    vbmt vbst code3 code2 code1 code0 srtop srtop srgate vdd vss  bias_aux
 .ends mix_core

@@ -9,7 +9,8 @@ import pytest
 
 from gavlna import post
 from gavlna.compression import (DEVICES, check_settled, compression_point, device_stress,
-                                figures, find_steps, load_record, nets, rating)
+                                figures, find_steps, load_record, nets, rating, recovery_time,
+                                split_recovery, RECOVERY_WINDOW_PERIODS, peak)
 from gavlna.spectrum import WaveformError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -19,6 +20,7 @@ STEP = 1 / (TONE * SAMPLES)
 LEVELS = [-30, -20, -14, -12, -10, -8, -6, -4, -2, 0]
 WINDOW = post.COMPRESSION_WINDOW_PERIODS
 SETTLE = post.SETTLE_V
+RECOVERY = RECOVERY_WINDOW_PERIODS
 
 
 def emf_of(pin_dbm):
@@ -171,6 +173,64 @@ def test_a_bad_schedule_fails(levels, message):
         find_steps(time, envelope, WINDOW * SAMPLES)
 
 
+def test_a_last_step_back_to_the_first_level_is_the_recovery():
+    time, envelope = schedule([-30, -10, 0, -30])
+    steps, plateau = split_recovery(find_steps(time, envelope, WINDOW * SAMPLES))
+    assert [step.pin_dbm for step in steps] == pytest.approx([-30, -10, 0], abs=1e-9)
+    assert plateau.pin_dbm == pytest.approx(-30, abs=1e-9)
+
+
+def test_a_fall_to_another_level_fails():
+    time, envelope = schedule([-30, -10, 0, -20])
+    with pytest.raises(WaveformError, match="step 4: the source does not rise"):
+        find_steps(time, envelope, WINDOW * SAMPLES)
+
+
+def burst_record(tau_s, offset_v, gate="rfin", gain_drop_db=0.0):
+    """A linear amplifier whose gate bias, or gain, returns exponentially after the burst."""
+    time, envelope = schedule([-30, -10, 0, -30])
+    steps, plateau = split_recovery(find_steps(time, envelope, WINDOW * SAMPLES))
+    after = np.clip(time - time[steps[-1].stop], 0, None)
+    decay = np.where(time >= time[steps[-1].stop], np.exp(-after / tau_s), 0.0)
+    voltages = amplifier(time, envelope, lambda x: 4.0 * x)
+    voltages[gate] = voltages[gate] - offset_v * decay
+    voltages["rfout"] = voltages["rfout"] * 10 ** (-gain_drop_db * decay / 20)
+    return time, voltages, steps, plateau
+
+
+@pytest.mark.parametrize("gate", ["rfin", "gst"])
+def test_recovery_ends_where_the_gate_comes_within_its_tolerance(gate):
+    tau = 20e-9
+    time, voltages, steps, plateau = burst_record(tau, 8e-3, gate)
+    seconds, _ = recovery_time(time, voltages, steps[0], steps[-1], plateau, TONE, RECOVERY)
+    # the window mean of an exponential comes within 2 mV a little before its
+    # end does; the answer is the end of the last window outside
+    window = RECOVERY / TONE
+    lone = tau * math.log(8 / 2)
+    assert lone <= seconds <= lone + window + 2 / TONE
+
+
+def test_recovery_follows_the_gain():
+    tau = 15e-9
+    time, voltages, steps, plateau = burst_record(tau, 0.0, gain_drop_db=1.0)
+    seconds, moved = recovery_time(time, voltages, steps[0], steps[-1], plateau, TONE, RECOVERY)
+    assert tau * math.log(1 / 0.2) <= seconds <= tau * math.log(1 / 0.2) + RECOVERY / TONE + 2 / TONE
+    assert abs(moved["gain"]) < 0.01
+
+
+def test_a_bias_still_out_at_the_end_fails():
+    time, voltages, steps, plateau = burst_record(1e-6, 20e-3)
+    with pytest.raises(WaveformError, match="not recovered at the end of the record"):
+        recovery_time(time, voltages, steps[0], steps[-1], plateau, TONE, RECOVERY)
+
+
+def test_post_fails_without_a_recovery_step(tmp_path, capsys):
+    time, envelope = schedule([-30, -10, 0])
+    write_record(tmp_path / "compression.dat", time, amplifier(time, envelope, clipped(4.0, 0.5)))
+    assert post.main(["compression", "--folder", str(tmp_path)]) == 1
+    assert "no recovery step" in capsys.readouterr().err
+
+
 def test_a_step_shorter_than_two_windows_fails():
     time, envelope = schedule([-30, -10, 0], step_periods=2 * WINDOW - 5)
     with pytest.raises(WaveformError, match="step 1: .* fewer than two windows"):
@@ -275,7 +335,7 @@ def write_record(path, time, voltages, cascode=("xdut.xcore.xpair_cas",)):
 @pytest.mark.parametrize("cascode", ["xdut.xcore.xpair_cas", "xdut.xcore.xpair.cas"])
 def test_post_prints_the_figures(tmp_path, capsys, cascode):
     gain, level = 4.0, 0.5
-    levels = [-30, -10, 0]
+    levels = [-30, -10, 0, -30]
     time, envelope = schedule(levels)
     write_record(tmp_path / "compression.dat", time, amplifier(time, envelope, clipped(gain, level)),
                  (cascode,))
@@ -285,7 +345,7 @@ def test_post_prints_the_figures(tmp_path, capsys, cascode):
 
     # expected interpolation between -10 and 0 dBm from the closed form
     gains = [20 * math.log10(gain * clipped_fundamental(level / (gain * emf_of(pin) / 2)))
-             for pin in levels]
+             for pin in levels[:3]]
     share = (gains[1] - (gains[0] - 1)) / (gains[1] - gains[2])
     top = emf_of(0) / 2
     assert float(printed["p1db_dbm"]) == pytest.approx(-10 + 10 * share, abs=0.01)
@@ -296,6 +356,8 @@ def test_post_prints_the_figures(tmp_path, capsys, cascode):
     assert float(printed["cas_min_v"]) == pytest.approx(0.80 - 0.3 * top, abs=1e-4)
     assert "stress_v is MT gate-bulk, rated 1.98 V" in out
     assert "stress_hv_v is MC drain-bulk, rated 10.5 V" in out
+    # nothing moves after the burst, so the first window already counts
+    assert float(printed["recovery_us"]) == pytest.approx((2 + RECOVERY) / TONE * 1e6, abs=1e-4)
 
 
 def test_record_keeps_its_vectors_and_drops_the_time_vector(tmp_path):
@@ -326,3 +388,10 @@ def test_bad_records_fail(case, message):
 def test_post_fails_without_its_record(tmp_path, capsys):
     assert post.main(["compression", "--folder", str(tmp_path)]) == 1
     assert "no such record" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.2, 0.5, 0.7])
+def test_a_crest_between_samples_is_read_from_its_parabola(phase):
+    samples = (np.arange(720) + phase) / 36
+    crest = 1.37 * np.sin(2 * math.pi * samples) + 0.2
+    assert peak(crest) == pytest.approx(1.57, rel=1e-4)

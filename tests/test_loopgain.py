@@ -25,7 +25,7 @@ def test_schematic_core_opens_at_the_bias_aux_ports():
     core = open_core(read(os.path.join(ROOT, "spice", "lna_core.spice")))
     assert core.splitlines()[0].split() == [
         ".subckt", "lna_core_open", "rfin", "gst", "src", "out", "iref", "vbmt", "vbst",
-        "code3", "code2", "code1", "code0", "srtop", "srfol", "vdd", "vss"]
+        "srgate", "code3", "code2", "code1", "code0", "srtop", "srfol", "vdd", "vss"]
     assert device(core, "xaux")[7:9] == ["srtop", "srfol"]
 
 

@@ -110,10 +110,11 @@ def main():
     model_powers = model_against_power([pin for pin, _ in powers])
 
     print(f"IIP3 against code at tt, -25 dBm per tone ({kind})")
-    print(f"{'code':>5}{'IIP3':>8}{'low':>8}{'high':>8}{'gain':>8}{'model':>8}")
+    print(f"{'code':>5}{'IIP3':>8}{'low':>8}{'high':>8}{'gain':>8}{'model':>8}{'error':>8}")
     for (code, point), (_, predicted) in zip(codes, model_codes):
         print(f"{code:5.0f}{point['iip3_dbm']:8.2f}{point['iip3_low_dbm']:8.2f}"
-              f"{point['iip3_high_dbm']:8.2f}{point['gain_db']:8.2f}{predicted:8.2f}")
+              f"{point['iip3_high_dbm']:8.2f}{point['gain_db']:8.2f}{predicted:8.2f}"
+              f"{predicted - point['iip3_dbm']:+8.2f}")
     print(f"\nIIP3 against input power at tt, default code ({netlist('pin')})")
     print(f"{'dBm':>7}{'IIP3':>8}{'low':>8}{'high':>8}{'gain':>8}{'model':>8}")
     for (pin, point), (_, predicted) in zip(powers, model_powers):

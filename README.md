@@ -6,7 +6,7 @@ The amplifier's input stage is a multiple gated transistor (MGTR) pair. A main n
 
 ## 1 Block diagram
 
-The amplifier is drawn below. Only Lg and the input DC block are board parts. Ls, the trap coil and Ld are on-chip coils outside the drawn core, modelled as lumped coils of Q 10 with their series loss and no shunt capacitance. The drawn core lna_core holds the MGTR pair, the thick-oxide cascode and both bias blocks. The input capacitors, ESD, coils, tank and supply decap stay schematic blocks at the top level, and the gate resistance of the MT and ST arrays stands between them and the core as two poly resistors, since the capacitance-only extraction leaves it out.
+The amplifier is drawn below. Only Lg and the input DC block are board parts. Ls, the trap coil and Ld are on-chip coils outside the drawn core, modelled as lumped coils of Q 10 with their series loss and no shunt capacitance. The drawn core lna_core holds the MGTR pair, the thick-oxide cascode and both bias blocks. The input capacitors, ESD, coils, tank, supply decap and bias_start, which bypasses the gate feeds for a pulse after the supply ramp and after every code edge, stay schematic blocks at the top level, and the gate resistance of the MT and ST arrays stands between them and the core as two poly resistors, since the capacitance-only extraction leaves it out.
 
 ```
               board           |                         chip
@@ -17,6 +17,7 @@ The amplifier is drawn below. Only Lg and the input DC block are board parts. Ls
                               |                  |                                              |
  iref 100 uA ---------------->|-- bias_main (MR at the MT centre) -- vbmt --10k--> rfin         |
  code3..0 ------------------->|-- bias_aux (SR at the ST centre)  -- vbst --19k--> gst          |
+                              |   bias_start: iref -> rfin and srgate -> gst while a pulse runs |
                               |                  |  MT, ST drains -- cas -- MC 80 x 10/0.5       |
                               |                  |  nfet_g5v0d10v5, gate on vdd -- out           |
                               |                  +----------------------------------------------+
@@ -72,61 +73,64 @@ The pins of the mixer are listed in the next table.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/gavlna.toml` on 2026-12-23, at the default code 8, with the thick-oxide cascode and the gate resistance in place. Every bench that carries a row ran the extracted core (capacitance only, from `signoff/lna_core.toml`), with every other block as its schematic. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 85 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C) and the crossing ss_hot_low_rc (ss, 1.62 V, 85 C, low R and C), which the project signs off as well.
+The figures below come from `signoff run signoff/gavlna.toml` on 2026-12-23, at the default code 8, with the thick-oxide cascode and the gate resistance in place. The transient figures (idle output, tone gain, power) come from `signoff sim` of bench `transient` at the five corners on the same day, after its windows moved to 1.3 us, and the turn-on times from `signoff sim` of bench `turnon` after the last change to bias_start; that change moves no steady-state figure. Every bench that carries a row ran the extracted core (capacitance only, from `signoff/lna_core.toml`), with every other block as its schematic. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 85 C, high R and C), ff_cold (ff, 1.98 V, -40 C, low R and C) and the crossing ss_hot_low_rc (ss, 1.62 V, 85 C, low R and C), which the project signs off as well.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_low_rc |
 |---|---|---|---|---|---|---|
-| IIP3, 900 and 920 MHz at -25 dBm per tone (dBm) | -6 or more | 7.96 | 7.37 | 7.44 | 6.19 | 6.89 |
-| IIP3 over code 0, secondary off (dB) | 6 or more, tt | 6.64 | | | | |
-| Gain S21 at 915 MHz (dB) | 10 or more | 12.42 | 12.79 | 11.29 | 13.19 | 11.14 |
-| Worst S11, 902 to 928 MHz (dB) | -7 or less | -10.5 | -11.5 | -9.8 | -11.5 | -9.2 |
-| NF at 915 MHz, 290 K source (dB) | 4.5 or less | 3.36 | 2.74 | 4.33 | 2.38 | 4.18 |
-| NF margin, project row (dB) | 4.0 or less | 3.36 | 2.74 | 4.33, unmet | 2.38 | 4.18, unmet |
+| IIP3, 900 and 920 MHz at -25 dBm per tone (dBm) | -6 or more | 7.85 | 7.15 | 7.28 | 5.65 | 6.86 |
+| IIP3 over code 0, secondary off (dB) | 6 or more, tt | 6.52 | | | | |
+| Gain S21 at 915 MHz (dB) | 10 or more | 12.48 | 12.85 | 11.32 | 13.26 | 11.17 |
+| Worst S11, 902 to 928 MHz (dB) | -7 or less | -10.6 | -11.5 | -9.8 | -11.5 | -9.2 |
+| NF at 915 MHz, 290 K source (dB) | 4.5 or less | 3.33 | 2.71 | 4.31 | 2.35 | 4.17 |
+| NF margin, project row (dB) | 4.0 or less | 3.33 | 2.71 | 4.31, unmet | 2.35 | 4.17, unmet |
 | Lowest mu, 0.1 to 10 GHz | 1 or more | 1.0087 | 1.0088 | 1.0086 | 1.0094 | 1.0096 |
-| Lowest input resistance, 0.9 to 2 GHz (ohm) | 0 or more | 11.3 | 12.5 | 13.7 | 8.7 | 10.3 |
-| rfout peak to peak when idle (mV) | 1 or less | 0.0003 | 0.0007 | 0.0009 | 0.00004 | 0.00003 |
-| Tone gain after start-up, transient (dB) | 10 or more | 12.58 | 12.80 | 11.59 | 13.26 | 11.23 |
-| Idle supply power (mW) | 12 or less, tt | 5.68 | | | | |
-| Input P1dB at 915 MHz (dBm) | -10 or more | -7.62 | -8.11 | -7.26 | -7.56 | -7.45 |
-| MT or ST, largest voltage across two terminals at 0 dBm (V) | 1.98 or less | 1.49 | 1.48 | 1.44 | 1.54 | 1.43 |
-| MC (thick oxide), same (V) | 5.5 or less | 4.07 | 3.59 | 3.49 | 4.74 | 3.72 |
-| ESD diodes, same (V) | 5.5 or less | 1.56 | 1.48 | 1.45 | 1.80 | 1.44 |
-| SR loop phase margin, lowest of codes 1, 8, 15 (deg) | 60 or more | 79.3 | 82.4 | 80.3 | 79.2 | 79.4 |
-| Model IIP3, from the corner's own sweeps (dBm) | -6 or more | 7.90 | 7.35 | 7.56 | 4.73 | 7.43 |
-| Model IIP3 less transistor IIP3, magnitude (dB) | 3 or less, tt | 0.06 | | | | |
+| Lowest input resistance, 0.9 to 2 GHz (ohm) | 0 or more | 11.3 | 12.5 | 13.6 | 8.7 | 10.2 |
+| rfout peak to peak when idle (mV) | 1 or less | 0.0024 | 0.0038 | 0.0044 | 0.0009 | 0.0007 |
+| Tone gain after start-up, transient (dB) | 10 or more | 12.47 | 12.78 | 11.29 | 13.27 | 11.16 |
+| Idle supply power (mW) | 12 or less, tt | 5.81 | | | | |
+| Turn-on, gain within 0.2 dB and ST gate within 2 mV (us) | 2 or less | 0.91 | 0.59 | 1.24 | 0.65 | 0.73 |
+| Input P1dB at 915 MHz (dBm) | -10 or more | -7.65 | -8.05 | -7.20 | -7.66 | -7.47 |
+| MT or ST, largest voltage across two terminals at 0 dBm (V) | 1.98 or less | 1.49 | 1.47 | 1.44 | 1.53 | 1.42 |
+| MC (thick oxide), same (V) | 5.5 or less | 4.07 | 3.59 | 3.49 | 4.72 | 3.72 |
+| ESD diodes, same (V) | 5.5 or less | 1.53 | 1.48 | 1.45 | 1.79 | 1.44 |
+| Recovery after the 0 dBm step, at -30 dBm (us) | 1 or less | 0.47 | 0.45 | 0.44 | 0.41 | 0.40 |
+| SR loop phase margin, lowest of codes 1, 8, 15 (deg) | 60 or more | 78.1 | 81.5 | 79.1 | 77.2 | 78.2 |
+| ST current over 36 times SR (bench mgtr, signoff sim) | 0.8 to 1.25 | 0.92 | 0.88 | 0.92 | 0.92 | 0.92 |
+| Model IIP3, from the corner's own sweeps (dBm) | -6 or more | 7.63 | 6.62 | 7.22 | 4.08 | 7.18 |
+| Model IIP3 less transistor IIP3, magnitude (dB) | 3 or less, tt | 0.22 | | | | |
 
-In 20 fixed-seed mismatch samples at tt in the same run, IIP3 at code 8 is 7.79 to 8.10 dBm and the improvement over code 0 is 6.42 to 6.88 dB (rows mismatch_iip3 and mismatch_improvement, at least -6 dBm and 6 dB). In the same 20 samples the Volterra model, fed each sample's sweeps, gives 7.51 to 8.36 dBm, so every sample meets the -8 dBm of mismatch_yield. These samples are drawn on the extracted core, whose capacitance-only extraction leaves the DC sweeps as the schematic has them. The stretch goal of 0 dBm IIP3 at tt is met.
+In 20 fixed-seed mismatch samples at tt in the same run, IIP3 at code 8 is 7.63 to 8.06 dBm and the improvement over code 0 is 6.19 to 6.82 dB (rows mismatch_iip3 and mismatch_improvement, at least -6 dBm and 6 dB). In the same 20 samples the Volterra model, fed each sample's sweeps, gives 7.35 to 7.85 dBm, so every sample meets the -8 dBm of mismatch_yield, and it is 0.06 to 0.40 dB from the transistors' two-tone sample by sample (project row model_sample_error, 3 dB). These samples are drawn on the extracted core, whose capacitance-only extraction leaves the DC sweeps as the schematic has them. The stretch goal of 0 dBm IIP3 at tt is met.
 
-The absolute maximum RF input is 0 dBm. Bench `compression` steps a 915 MHz tone from -30 dBm to 0 dBm in 240 ns steps, checks that the gate biases have settled at every step, and takes the stress over the last 50 periods at 0 dBm, where the worst pairs are MT gate to bulk, MC drain to bulk (rated 10.5 V; the row holds it to 5.5 V) and the high ESD diode, all at ff_cold. The aim of -5 dBm for P1dB is not met. Compared with the 1.8 V cascode of the first sign-off (IIP3 10.37 dBm at tt, NF 3.59 dB at ss_hot), the thick cascode and the gate resistance cost about 2.4 dB of IIP3 at tt and 0.7 dB of NF at ss_hot (doc/design_notes.rst, sections 14 to 16).
+The absolute maximum RF input is 0 dBm. Bench `compression` steps a 915 MHz tone from -30 dBm to 0 dBm in 165 ns steps, checks that the gate biases have settled at every step, takes the stress over the last 50 periods at 0 dBm, and then returns to -30 dBm for the recovery from the blocker, where the worst pairs are MT gate to bulk, MC drain to bulk (rated 10.5 V; the row holds it to 5.5 V) and the high ESD diode, all at ff_cold. The aim of -5 dBm for P1dB is not met. Compared with the 1.8 V cascode of the first sign-off (IIP3 10.37 dBm at tt, NF 3.59 dB at ss_hot), the thick cascode and the gate resistance cost about 2.4 dB of IIP3 at tt and 0.7 dB of NF at ss_hot (doc/design_notes.rst, sections 14 to 16).
 
 The mixer's figures from the same run are in the next table. Every mixer block ran as its schematic with estimated wire loads; the front-end benches held the amplifier's extracted core. The noise figures are estimates from .noise with the quad held in one state (lon side off), since ngspice has no periodic noise analysis. Rows marked unmet stand in `signoff/pending` with their figures.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_low_rc |
 |---|---|---|---|---|---|---|
-| Conversion gain after start-up, -40 dBm at 915 MHz (dB) | 6 or more | 10.35 | 12.99 | 9.81 | 10.56 | 7.18 |
-| Supply power, LO on, bias included (mW) | 7.2 or less, tt | 6.22 | | | | |
-| IF common mode, LO on (V) | 0.5 to 0.8 | 0.604 | 0.564 | 0.664 | 0.531 | 0.502 |
-| IF pins peak to peak when idle (mV) | 1 or less | 0.49 | 1.42, unmet | 0.97 | 0.05 | 0.19 |
-| LO at the RF source (dBm) | -50 or less | -155 | -137 | -174 | -150 | -132 |
-| IIP3 at the RF source, 910 and 920 MHz at -12.5 dBm per tone (dBm) | 5 or more | 5.60 | 4.07, unmet | 5.69 | 4.80, unmet | 7.51 |
-| IIP3 over code 0, same level (dB) | 5 or more, tt | -1.12, unmet | | | | |
+| Conversion gain after start-up, -40 dBm at 915 MHz (dB) | 6 or more | 10.49 | 13.11 | 9.88 | 10.74 | 7.26 |
+| Supply power, LO on, bias included (mW) | 7.2 or less, tt | 6.26 | | | | |
+| IF common mode, LO on (V) | 0.5 to 0.8 | 0.604 | 0.564 | 0.665 | 0.531 | 0.502 |
+| IF pins peak to peak when idle (mV) | 1 or less | 0.39 | 1.56, unmet | 0.90 | 0.005 | 0.16 |
+| LO at the RF source (dBm) | -50 or less | -155 | -137 | -141 | -150 | -132 |
+| IIP3 at the RF source, 910 and 920 MHz at -12.5 dBm per tone (dBm) | 5 or more | 5.43 | 3.85, unmet | 5.62 | 4.56, unmet | 7.43 |
+| IIP3 over code 0, same level (dB) | 5 or more, tt | -1.29, unmet | | | | |
 | Worst S11 through the balun, 902 to 928 MHz (dB) | -10 or less | -31.6 | -25.7 | -20.1 | -20.6 | -27.2 |
-| SSB NF estimate, image band doubled (dB) | 14 or less | 20.5, unmet | 18.4, unmet | 21.3, unmet | 19.3, unmet | 22.8, unmet |
-| SR loop phase margin, lowest of codes 1, 8, 15 (deg) | 60 or more | 85.8 | 88.0 | 86.3 | 86.1 | 85.7 |
+| SSB NF estimate, image band doubled (dB) | 14 or less | 20.4, unmet | 18.3, unmet | 21.3, unmet | 19.1, unmet | 22.7, unmet |
+| SR loop phase margin, lowest of codes 1, 8, 15 (deg) | 60 or more | 85.7 | 88.1 | 86.1 | 85.5 | 85.5 |
 
-At -25 dBm per tone the mixer's IIP3 at tt is 6.24 dBm, and 6.93 dBm at code 0. The LO ports' worst reflection from 857 to 883 MHz, driven in antiphase with the LO off, is -22.5 dB at tt and -17.8 dB at ss_hot, the worst corner (same run). The MGTR cancellation does not yet show in the mixer: its IIP3 falls as the code rises, so its IM3 comes from after the transconductor (doc/design_notes.rst, section 18).
+At -25 dBm per tone the mixer's IIP3 at tt is 6.08 dBm, and 6.93 dBm at code 0. The LO ports' worst reflection from 857 to 883 MHz, driven in antiphase with the LO off, is -22.5 dB at tt and -17.8 dB at ss_hot, the worst corner (same run). The MGTR cancellation does not yet show in the mixer: its IIP3 falls as the code rises, so its IM3 comes from after the transconductor (doc/design_notes.rst, section 18).
 
 The cascade at tt, two tones at 910 and 920 MHz at -25 dBm per tone into the amplifier, with the board image filter and balun between the blocks and each block with its own iref and code 8, is in the next table (same run, amplifier extracted, mixer schematic).
 
 | Figure | Limit | tt |
 |---|---|---|
-| Conversion gain, IF over the available voltage at the amplifier's input (dB) | 20 or more | 21.68 |
-| IIP3 at the amplifier's input, worse IM3 side (dBm) | -6 or more | -5.64 |
-| SSB NF estimate, 825 MHz image band through the filter (dB) | 6 or less | 9.72, unmet |
+| Conversion gain, IF over the available voltage at the amplifier's input (dB) | 20 or more | 21.87 |
+| IIP3 at the amplifier's input, worse IM3 side (dBm) | -6 or more | -5.88 |
+| SSB NF estimate, 825 MHz image band through the filter (dB) | 6 or less | 9.59, unmet |
 
 In `--schematic` runs of a bench that holds both blocks (bench `frontend`), signoff writes bias_main and bias_aux twice, once inside lna_core's schematic and once as cells of their own, and ngspice ignores the second, identical copy with a warning. With the drawn core, as in `signoff run`, each is defined once.
 
-The drawn core is 105.07 x 93.79 um (9854 um2, `make layout`). `signoff run signoff/lna_core.toml` passes DRC (KLayout deck and Magic full rules) and LVS, holds the pair current at 3.11 to 3.31 mA over the corners (extracted core, 2026-12-23), and catches its planted layout fault, a replica MR drawn as two full units.
+The drawn core is 110.05 x 93.79 um (10322 um2, `make layout`). `signoff run signoff/lna_core.toml` passes DRC (KLayout deck and Magic full rules) and LVS, holds the pair current at 3.13 to 3.34 mA over the corners (extracted core, 2026-12-23), and catches its planted layout fault, a replica MR drawn as two full units.
 
 ![The drawn core](doc/lna_core_layout.png)
 
@@ -142,11 +146,11 @@ The S-parameters at the four corners, the compression curves and the two-tone sp
 
 ![IIP3 against code and input power](doc/linearity.png)
 
-The Volterra model (`gavlna/model.py`) is built at each corner from sweeps of the pair about its bias on grids of gate, cascode node and common source, a sweep of MC, the gate capacitance of MT and ST, and the linear transfers of the amplifier on the tone grid, all from one deck on the same netlist. Against the two-tone transient it is 0.06 dB off at tt (limit 3 dB), and 0.02 to 1.46 dB off at the other corners, the most at ff_cold (`make model`, 2026-12-23).
+The Volterra model (`gavlna/model.py`) is built at each corner from sweeps of the pair about its bias on grids of gate, cascode node and common source, a sweep of MC, the gate capacitance of MT and ST, and the linear transfers of the amplifier on the tone grid, all from one deck on the same netlist. Against the two-tone transient it is 0.22 dB off at tt (limit 3 dB), and 0.06 to 1.57 dB off at the other corners, the most at ff_cold (benches model and twotone of the signoff run, 2026-12-23).
 
-The faults check of the same run catches both planted circuit faults: the MT gate feed on vss, which fails mismatch_yield, and Ls entered a decade low, which fails s11. On patched copies at tt (extracted core, 2026-12-23) the first drops the model's IIP3 from 7.9 to -22.1 dBm and the second moves S11 from -10.5 to -2.7 dB.
+The faults check of `signoff run` catches the three planted circuit faults (CI run of the final commit, 2026-12-23): the MT gate feed on vss, which fails mismatch_yield, Ls entered a decade low, which fails s11, and the start-up bypass left open, which fails turnon. On patched copies at tt (extracted core, 2026-12-23) the first drops the model's IIP3 from 7.9 to -22.1 dBm, the second moves S11 from -10.5 to -2.7 dB, and with the third the ST gate ends the turn-on phase 9.8 mV from its operating point.
 
-`signoff/pending` holds the project row nf_margin, unmet after three recorded attempts (best 4.33 dB at ss_hot against 4.0 dB; the specification's 4.5 dB is met), the mixer's and the cascade's unmet rows with their figures, and the mixer's core and its layout fault, which are not drawn yet. Every row of the specification is met, the mixer's locked function rows on its schematic at every corner, so `signoff run` on gavlna.toml ends SIGNOFF OPEN, with every open item in that list; lna_core.toml ends SIGNOFF PASS. The datasheet is doc/datasheet.rst.
+`signoff/pending` holds the project row nf_margin, unmet after three recorded attempts (best 4.31 dB at ss_hot against 4.0 dB; the specification's 4.5 dB is met), the mixer's and the cascade's unmet rows with their figures, and the mixer's core and its layout fault, which are not drawn yet. Every row of the specification is met, the mixer's locked function rows on its schematic at every corner, so `signoff run` on gavlna.toml ends SIGNOFF OPEN, with every open item in that list; lna_core.toml ends SIGNOFF PASS. The datasheet is doc/datasheet.rst.
 
 ## 4 Use
 
@@ -169,8 +173,8 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: gavlna, lna_core, mgtr_pair, bias_main, bias_aux, supply_decap, input_match, tank, coil, and the mixer's gavmix, mix_core, mix_gm, switch_quad, lo_bias, mix_input, mix_load |
-| benches/ | ngspice decks of the amplifier (twotone, mgtr, ac, noise, noise_band, stability, transient, compression, loopgain, model, dc_sweep, core_current), of the mixer (mixer_transient, mixer_twotone, mixer_ac, mixer_noise, mixer_loopgain) and of the cascade (frontend, frontend_noise), with the boards around each block and the image filter |
+| spice/ | one subcircuit a file: gavlna, lna_core, mgtr_pair, bias_main, bias_aux, bias_start, supply_decap, input_match, tank, coil, and the mixer's gavmix, mix_core, mix_gm, switch_quad, lo_bias, mix_input, mix_load |
+| benches/ | ngspice decks of the amplifier (twotone, mgtr, ac, noise, noise_band, stability, transient, turnon, compression, loopgain, model, dc_sweep, core_current), of the mixer (mixer_transient, mixer_twotone, mixer_ac, mixer_noise, mixer_loopgain) and of the cascade (frontend, frontend_noise), with the boards around each block and the image filter |
 | gavlna/ | measurement code for the benches and the Volterra model |
 | tools/ | tables, plots and the wiring summary of the extracted core |
 | layout/ | Magic script that draws lna_core from the kit's device generators |
