@@ -103,17 +103,17 @@ gates of MT and ST are taken behind their gate resistance.
      - bench ``compression``, every corner
    * - MT, ST (nfet_01v8), any two terminals
      - 1.98 V
-     - 1.54 V, MT gate to bulk, ff_cold
+     - 1.53 V, MT gate to bulk, ff_cold
    * - MC (nfet_g5v0d10v5), gate to any terminal
      - 5.5 V
-     - at most 4.74 V, the largest pair of all, which is drain to bulk at
+     - at most 4.72 V, the largest pair of all, which is drain to bulk at
        ff_cold; the row holds every pair of MC to 5.5 V
    * - MC, drain to source and to bulk
      - 10.5 V
-     - the same 4.74 V
+     - the same 4.72 V
    * - ESD diodes (05v5), across
      - 5.5 V
-     - 1.80 V, the high diode, ff_cold
+     - 1.79 V, the high diode, ff_cold
    * - vdd to vss
      - -0.3 to 1.98 V
      - not simulated beyond the operating range
@@ -126,7 +126,7 @@ network and the tank (C1 carries the swing on out), the poly resistors with
 the gate resistance, the bias blocks, the code logic and the decap. Nor was
 a tone away from 915 MHz simulated, where the input match reflects more of
 it, nor any ESD event; the diodes are sized by their edge alone.
-At 0 dBm the cascode node falls to -0.27 V at ff_cold, so the MT and ST
+At 0 dBm the cascode node falls to -0.26 V at ff_cold, so the MT and ST
 drain junctions are forward-biased by that much at the trough of each cycle.
 
 4 Operating conditions
@@ -310,7 +310,7 @@ at 915 MHz.
 
 Gain against available input power at 915 MHz at the four corners, from the
 ``compression`` runs of the same signoff run on the extracted core. P1dB is
--8.1 to -7.3 dBm; the aim of -5 dBm is not met.
+-8.1 to -7.2 dBm; the aim of -5 dBm is not met.
 
 .. image:: twotone.png
 

@@ -658,6 +658,12 @@ model's channel noise term went negative and its NF raised a math error, so
 those runs gave no value. The noise term now takes the magnitude of each
 a1, and the check catches the fault in all 20 samples.
 
+A third fault, ``start_bypass_open``, came with bias_start (section 19). It
+puts the gates of both bypass switches on vss. On a copy at tt on the
+extracted core the ST gate ends the turn-on phase of bench ``turnon``
+9.8 mV from its operating point, so the bench gives no settling time and
+row ``turnon`` fails.
+
 14 Thick-oxide cascode
 ======================
 
@@ -1068,6 +1074,13 @@ with ``{from3} + {bit3 - from3}*v(codestep)``, and ngspice pasted the braced
 difference in as text, so a bit that stayed high stood at 2 vdd in every
 operating point. The terms are now in parentheses.
 
+One numerical sensitivity stays open. Driving the static code pins from a
+PWL-fed linear source in place of the B-sources of the board section moved
+the two-tone IIP3 at tt on the extracted core from 7.85 to 8.42 dBm (IM3
+at -78.3 against -79.4 dBm, with the same gain of 12.46 dB), although
+the pins carry the same DC in both. The B-sources are kept, since the
+sign-off figures were taken with them, and the cause was not found.
+
 20 Replica drain
 ================
 
@@ -1138,7 +1151,11 @@ error of 0.02 to 0.54 dB (``signoff sim`` of bench ``agreement`` with 20
 samples, 2026-12-23, before the code-pin fix of section 19), and 0.06 to
 0.40 dB in the signoff run of the same day. The mismatch bench now runs the
 two-tone transient beside the model in each sample, and project row
-``model_sample_error`` holds each sample to 3 dB.
+``model_sample_error`` holds each sample to 3 dB. A sample whose model already fails
+the -8 dBm bar is not compared; its error row then reads no value and
+fails. With the MT gate feed on vss (fault ``mt_feed_to_vss``) the
+two-tone transient stopped at 2 ns (timestep too small in bias_start), and
+the comparison made the mismatch bench fail instead of the yield row.
 
 Against code the model is still high where the cancellation is deepest:
 +2.1 dB at code 3 and +1.7 dB at code 4, within 0.45 dB from code 6 up

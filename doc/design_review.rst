@@ -43,7 +43,7 @@ each failing case, its severity, the fix and the test or run that covers it.
      - major
      - The model evaluates the swept I(V) at the test amplitude up to fifth
        order, and the default code is chosen on the transient.
-     - Row ``model_agreement`` (0.06 dB at tt, signoff run 2026-12-23) and
+     - Row ``model_agreement`` (0.22 dB at tt, signoff run 2026-12-23) and
        ``test_quintic_at_the_test_amplitude`` in ``tests/test_model.py``
    * - R4
      - A common-offset sweep ignores the Cc divider, so the model sees all of
@@ -129,8 +129,8 @@ with the check that catches each.
        (24 x 12.8/0.15), with Cc 6.4 pF, Cex a 20 fF trim, Ls 2.6 nH and
        Lg 20 nH. The improvement at tt was 8.2 dB on the schematic and
        7.7 dB on the extracted core; with the thick-oxide cascode of W1 it
-       is 6.64 dB on the extracted core, with ST at 36 units and Cc at
-       9.6 pF (signoff run 2026-12-23).
+       is 6.52 dB on the extracted core, with ST at 36 units, Cc at 9.6 pF
+       and the thick-oxide xcr of W6 (signoff run 2026-12-23).
      - Row ``mgtr_improvement`` on the extracted core, ``make linearity``
        (IIP3 against code and input power)
    * - V2
@@ -288,8 +288,10 @@ wrong.
        out could not hold a 1.8 V MC and give -10 dBm of P1dB. The thick
        cascode lost part of the improvement, which ST at 36 units and Cc at
        9.6 pF restore (design notes, section 14). At 0 dBm the worst MT or
-       ST pair is 1.54 V (MT gate to bulk), MC 4.74 V (drain to bulk) and
-       the ESD diodes 1.80 V, all at ff_cold; P1dB is -8.1 to -7.3 dBm.
+       ST pair is 1.53 V (MT gate to bulk), MC 4.72 V (drain to bulk) and
+       the ESD diodes 1.79 V, all at ff_cold; P1dB is -8.1 to -7.2 dBm
+       (signoff run 2026-12-23, with the recovery step of bench
+       ``compression``).
      - Bench ``compression`` and rows ``stress``, ``stress_hv``,
        ``stress_esd`` and ``p1db`` at every corner on the extracted core
        (signoff run 2026-12-23); ``tests/test_compression.py``

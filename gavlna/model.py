@@ -818,7 +818,14 @@ def main(argv=None):
         point, pair, network, gate_ohm = model_run(header, netlist, folder)
         values = figures(point, pair, network, gate_ohm, temperature_c)
         model_iip3 = dict(values)["model_iip3_dbm"]
-        if arguments.mode in ("agreement", "mismatch"):
+        # A mismatch sample whose model already fails the yield bar is not
+        # compared with the transistors, and its error row reads no value.
+        compare = arguments.mode == "agreement" or (arguments.mode == "mismatch"
+                                                    and model_iip3 >= MISMATCH_BAR_DBM)
+        if arguments.mode == "mismatch" and not compare:
+            print(f"two-tone transient not run: the model's {model_iip3:.2f} dBm is below "
+                  f"the {MISMATCH_BAR_DBM:g} dBm bar")
+        if compare:
             transistors = transistor_run(header, netlist, folder)
             values += [("iip3_dbm", transistors["iip3_dbm"]),
                        ("iip3_low_dbm", transistors["iip3_low_dbm"]),
