@@ -347,7 +347,8 @@ wrong.
        0.59 to 1.24 us over the corners; code 0 to 8 takes 0.69 to 1.02 us
        and is still 2.5 mV off 1.2 us after the step at ss_hot_low_rc.
      - Bench ``turnon`` and project row ``turnon`` at every corner (2 us,
-       aim 1 us); planted fault ``tests/faults/start_bypass_open.patch``;
+       aim 1 us); planted fault ``tests/faults/start_bypass_open.patch``, a
+       listed miss (the bench gives no value, not a failing one);
        ``tests/test_turnon.py``
    * - W6
      - The SR drain sat 0.07 to 0.10 V above the ST drain, because xcr was
