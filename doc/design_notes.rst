@@ -661,7 +661,7 @@ a1, and the check catches the fault in all 20 samples.
 A third fault, ``start_bypass_open``, came with bias_start (section 19). It
 puts the gates of both bypass switches on vss. On a copy at tt on the
 extracted core the ST gate ends the turn-on phase of bench ``turnon``
-9.8 mV from its operating point, so the bench gives no settling time. The
+14.7 mV from its operating point, so the bench gives no settling time. The
 faults check counts that as an error of the row and not as a catch, since a
 fault is caught only when its row goes from pass to fail, and the bench's
 record ends before the 2 us limit. The fault stays planted and stands in

@@ -148,7 +148,7 @@ The S-parameters at the four corners, the compression curves and the two-tone sp
 
 The Volterra model (`gavlna/model.py`) is built at each corner from sweeps of the pair about its bias on grids of gate, cascode node and common source, a sweep of MC, the gate capacitance of MT and ST, and the linear transfers of the amplifier on the tone grid, all from one deck on the same netlist. Against the two-tone transient it is 0.22 dB off at tt (limit 3 dB), and 0.06 to 1.57 dB off at the other corners, the most at ff_cold (benches model and twotone of the signoff run, 2026-12-23).
 
-The faults check of `signoff run` catches two of the three planted circuit faults (CI runs of 2026-12-23): the MT gate feed on vss, which fails mismatch_yield, and Ls entered a decade low, which fails s11. The third, the start-up bypass left open, makes bench turnon give no value rather than a failing one, because its record ends before the 2 us limit, so the check counts it as a miss; it stands in `signoff/pending`. On patched copies at tt (extracted core, 2026-12-23) the first drops the model's IIP3 from 7.9 to -22.1 dBm, the second moves S11 from -10.5 to -2.7 dB, and with the third the ST gate ends the turn-on phase 9.8 mV from its operating point.
+The faults check of `signoff run` catches two of the three planted circuit faults (CI runs of 2026-12-23): the MT gate feed on vss, which fails mismatch_yield, and Ls entered a decade low, which fails s11. The third, the start-up bypass left open, makes bench turnon give no value rather than a failing one, because its record ends before the 2 us limit, so the check counts it as a miss; it stands in `signoff/pending`. On patched copies at tt (extracted core, 2026-12-23) the first drops the model's IIP3 from 7.9 to -22.1 dBm, the second moves S11 from -10.5 to -2.7 dB, and with the third the ST gate ends the turn-on phase 14.7 mV from its operating point.
 
 `signoff/pending` holds the project row nf_margin, unmet after three recorded attempts (best 4.31 dB at ss_hot against 4.0 dB; the specification's 4.5 dB is met), the mixer's and the cascade's unmet rows with their figures, and the mixer's core and its layout fault, which are not drawn yet. Every row of the specification is met, the mixer's locked function rows on its schematic at every corner, so `signoff run` on gavlna.toml ends SIGNOFF OPEN, with every open item in that list; lna_core.toml ends SIGNOFF PASS. The datasheet is doc/datasheet.rst.
 
