@@ -14,6 +14,7 @@ from gavlna.spectrum import WaveformError, load_waveform, two_tone_iip3
 
 DECK         = "benches/model.sp"
 TWOTONE_DECK = "benches/twotone.sp"
+PAIR_DECK    = "benches/mgtr.sp"
 AMPLIFIER    = "spice/gavlna.spice"
 BOARD        = "benches/board.spice"
 FIGURE       = re.compile(r"^(\w+) = (\S+)$")
@@ -749,16 +750,29 @@ def load_inputs(folder, netlist):
     return point, pair, load_network(folder), gate_coil_ohm(read(BOARD))
 
 
-def transistor_run(header, netlist, folder):
-    title, body = without_includes(read(TWOTONE_DECK))
+def transistor_deck(header, netlist, deck):
+    title, body = without_includes(read(deck))
     board = read(BOARD)
-    text = (f"{title}\n.include {header}\n.include {netlist}\n{read(AMPLIFIER)}"
+    return (f"{title}\n.include {header}\n.include {netlist}\n{read(AMPLIFIER)}"
             f"{board}{ahead_of_control(body, overrides(header, board, body))}")
-    run_ngspice(folder, "twotone.sp", text)
+
+
+def transistor_iip3(folder, name):
     from gavlna.post import FFT_START_S, FFT_STOP_S
-    time, value = load_waveform(os.path.join(folder, "twotone.dat"))
+    time, value = load_waveform(os.path.join(folder, name))
     return two_tone_iip3(time, value, TONE_LOW_HZ, TONE_HIGH_HZ, TONE_DBM, FFT_START_S,
                          FFT_STOP_S)
+
+
+def transistor_run(header, netlist, folder):
+    run_ngspice(folder, "twotone.sp", transistor_deck(header, netlist, TWOTONE_DECK))
+    return transistor_iip3(folder, "twotone.dat")
+
+
+def transistor_pair_run(header, netlist, folder):
+    """Two-tone IIP3 at the default code and at code 0, from one deck."""
+    run_ngspice(folder, "mgtr.sp", transistor_deck(header, netlist, PAIR_DECK))
+    return transistor_iip3(folder, "mgtr_default.dat"), transistor_iip3(folder, "mgtr_code0.dat")
 
 
 # ============================================================================
@@ -825,8 +839,15 @@ def main(argv=None):
         if arguments.mode == "mismatch" and not compare:
             print(f"two-tone transient not run: the model's {model_iip3:.2f} dBm is below "
                   f"the {MISMATCH_BAR_DBM:g} dBm bar")
-        if compare:
+        # A mismatch sample runs its default-code transient once, beside code
+        # 0, so the transistor rows of the sample come from the same runs.
+        if compare and arguments.mode == "mismatch":
+            transistors, grounded = transistor_pair_run(header, netlist, folder)
+            values += [("iip3_code0_dbm", grounded["iip3_dbm"]),
+                       ("iip3_delta_db", transistors["iip3_dbm"] - grounded["iip3_dbm"])]
+        elif compare:
             transistors = transistor_run(header, netlist, folder)
+        if compare:
             values += [("iip3_dbm", transistors["iip3_dbm"]),
                        ("iip3_low_dbm", transistors["iip3_low_dbm"]),
                        ("iip3_high_dbm", transistors["iip3_high_dbm"]),

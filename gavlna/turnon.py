@@ -14,6 +14,10 @@ WINDOW_PERIODS = 10
 FINAL_PERIODS  = 50
 
 Phase = namedtuple("Phase", "name start stop")
+
+
+class NotSettled(WaveformError):
+    """A phase whose gain or held gates have not settled within the record."""
 Settling = namedtuple("Settling", "seconds final_gain_db final_gates worst")
 
 
@@ -59,7 +63,7 @@ def settling(time, rfout, gates, phase, frequency, pin_dbm, gain_db=0.2, settle_
     given = finals or {}
     for name, (_, counts) in gates.items():
         if counts and name in given and abs(ends[name] - given[name]) > settle_v:
-            raise WaveformError(f"{phase.name}: {name} ends {(ends[name] - given[name]) * 1e3:+.2f} mV "
+            raise NotSettled(f"{phase.name}: {name} ends {(ends[name] - given[name]) * 1e3:+.2f} mV "
                                 f"from its final value, so it has not settled in the record")
     finals = {name: given.get(name, ends[name]) for name in gates}
     last_bad, worst = None, {}
@@ -73,7 +77,7 @@ def settling(time, rfout, gates, phase, frequency, pin_dbm, gain_db=0.2, settle_
             last_bad = end
             worst = moved
     if last_bad is not None and last_bad > final_start - period:
-        raise WaveformError(f"{phase.name}: not settled before its final window "
+        raise NotSettled(f"{phase.name}: not settled before its final window "
                             f"(gain {worst['gain']:+.3f} dB, "
                             + ", ".join(f"{name} {worst[name] * 1e3:+.2f} mV" for name in gates)
                             + ")")

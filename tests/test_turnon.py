@@ -81,3 +81,51 @@ def test_a_bad_operating_point_file_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(WaveformError, match=message):
         post.operating_point(str(path), ("op_rfin", "op_gst"))
+
+
+# ============================================================================
+# Bench figures
+# ============================================================================
+def write_turnon(folder, tau_s, stop_s=post.TURNON_STOP_S):
+    """A turnon.dat whose ST gate approaches its operating point with tau_s."""
+    time = np.arange(int(round(stop_s / STEP)) + 1) * STEP
+    gst = 0.58 - 0.5 * np.exp(-time / tau_s)
+    rfin = np.full_like(time, 0.83)
+    rfout = AMPLITUDE * np.sin(2 * math.pi * TONE * time)
+    supply = np.full_like(time, -3.2e-3)
+    names = ["v(rfout)", "v(rfin)", "v(xdut.gst)", "i(vsup)"]
+    with open(folder / "turnon.dat", "w") as handle:
+        handle.write(" ".join(f"time {name}" for name in names) + "\n")
+        for row in zip(time, rfout, rfin, gst, supply):
+            handle.write(" ".join(f"{row[0]:.9e} {value:.9e}" for value in row[1:]) + "\n")
+    (folder / "turnon_op.txt").write_text("op_rfin = 0.83\nop_gst = 0.58\n")
+
+
+def printed(capsys, name):
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith(f"{name} = ")]
+    assert len(lines) == 1
+    return float(lines[0].split(" = ")[1])
+
+
+def test_a_settled_turn_on_prints_its_time(tmp_path, capsys):
+    write_turnon(tmp_path, 100e-9)
+    post.turnon(str(tmp_path))
+    seconds = printed(capsys, "turnon_us") * 1e-6
+    lone = 100e-9 * math.log(0.5 / 2e-3) - post.TURNON_RAMP_S
+    assert lone - WINDOW_PERIODS / TONE <= seconds <= lone + WINDOW_PERIODS / TONE + 2 / TONE
+
+
+def test_a_turn_on_that_never_settles_prints_the_phase_as_a_lower_bound(tmp_path, capsys):
+    write_turnon(tmp_path, 3e-6)
+    post.turnon(str(tmp_path))
+    figure = printed(capsys, "turnon_us")
+    assert figure == pytest.approx((post.TURNON_OFF_S - post.TURNON_RAMP_S) * 1e6)
+    assert figure > post.TURNON_LIMIT_S * 1e6
+
+
+def test_a_lower_bound_inside_the_limit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(post, "TURNON_OFF_S", 1.5e-6)
+    monkeypatch.setattr(post, "TURNON_ON_S", 2.3e-6)
+    write_turnon(tmp_path, 3e-6)
+    with pytest.raises(WaveformError, match="decides nothing"):
+        post.turnon(str(tmp_path))
