@@ -7,10 +7,11 @@ SIGNOFF    ?= signoff
 CONFIG     := signoff/gavlna.toml
 CORNERS    := tt ss_cold ss_hot ff_cold
 BENCHES    := ac noise stability transient turnon twotone mgtr loopgain compression \
-              mixer_transient mixer_twotone mixer_ac mixer_noise mixer_loopgain frontend frontend_noise
+              mixer_transient mixer_twotone mixer_ac mixer_noise mixer_loopgain mixer_if_loops \
+              mixer_stress frontend frontend_noise
 JOBS       ?= $(shell nproc)
 CROSSED    := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc
-SHORT      := ac stability transient mgtr loopgain
+SHORT      := ac stability transient mgtr loopgain mixer_ac mixer_loopgain mixer_if_loops mixer_transient
 CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 POWERS     := -35,-32.5,-30,-27.5,-25,-22.5,-20
 PDK_ROOT   ?= /opt/pdk
@@ -18,7 +19,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 comma      := ,
 space      := $(empty) $(empty)
 
-.PHONY: all sim sweeps model linearity crossings plots layout picture test check clean
+.PHONY: all sim sweeps model linearity transconductor crossings plots layout picture test check clean
 
 all: sim
 
@@ -66,12 +67,20 @@ linearity: build/gds/lna_core.gds
 	$(PYTHON) tools/linearity.py || failed=1; \
 	exit $$failed
 
+# The mixer's transconductor alone, node A held, at codes 0 to 15
+transconductor:
+	@mkdir -p build
+	@$(SIGNOFF) sim $(CONFIG) mixer_gm --corner tt,ss_cold -j 2 --out build/transconductor \
+	    > build/transconductor.log 2>&1 || { cat build/transconductor.log; exit 1; }
+	@grep -E '^mixer_gm ' build/transconductor.log
+
 # Shortest benches of every block at the corner crossings
 crossings: build/gds/lna_core.gds
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/crossings/crossings.toml $(SHORT) --corner $(CROSSED) --samples 0 -j $(JOBS) \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; \
-	    grep -E '^(ac|stability|transient|mgtr|loopgain) ' build/crossings.log; \
+	    grep -E '^(ac|stability|transient|mgtr|loopgain|mixer_ac|mixer_loopgain|mixer_if_loops|mixer_transient) ' \
+	        build/crossings.log; \
 	    $(PYTHON) tools/sim_table.py signoff/crossings/crossings.toml build/crossings/spec/values.csv; \
 	    exit $$status
 

@@ -18,9 +18,9 @@ vcode2  code2  0      {vdd*(floor(code/4) - 2*floor(code/8))}
 vcode1  code1  0      {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode0  code0  0      {vdd*(code - 2*floor(code/2))}
 
-xcore   gp gn sp sn ap an lop lon ifp ifn iref vbmt vbst code3 code2 code1 code0 srtop srfol vdd 0  mix_core_open
+xcore   gp gn sp sn ap an dp dn lop lon ifp ifn iref vbmt vbst code3 code2 code1 code0 srtop srfol vdd 0  mix_core_open
 xinput  rfp rfn lop lon gp gn sp sn vbmt vbst vdd 0                                           mix_input
-xload   ap an ifp ifn 0                                                                       mix_load
+xload   ap an dp dn 0                                                                         mix_load
 vap     vdd  ap  0
 van     vdd  an  0
 

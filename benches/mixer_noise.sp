@@ -15,7 +15,7 @@ rsrc    rfsrc         mixrf      50 noisy=0
 rlop    lop_board     0          50 noisy=0     $ the LO source's noise belongs to the LO
 rlon    lon_board     0          50 noisy=0
 vhold   vgq_held_off  0          {vdd}
-iif     ifn           ifp        dc 0 ac 0
+iif     mixdn         mixdp      dc 0 ac 0
 
 .control
 set filetype=ascii
@@ -30,7 +30,7 @@ noise v(ifp,ifn) vrf lin 1 45e6 45e6 1
 setplot noise5
 write mixer_noise_if.raw
 
-* differential impedance at the IF pins, source quiet
+* transimpedance from the quad drains to the IF pins, source quiet
 alter vrf acmag = 0
 alter iif acmag = 1
 ac lin 1 45e6 45e6

@@ -21,6 +21,11 @@ vlon    lonsrc     0          dc 0 sin(0 {-lo_emf} 870e6 {t_on})
 rlop    lopsrc     lop_board  50
 rlon    lonsrc     lon_board  50
 
+* Every node starts from 0 V, the trim capacitor of the drain loop too, so
+* the sinks start on their fixed units alone while the tails carry their
+* full current: the tails come up ahead of the sinks, the worst order for
+* the drains.
+.save v(ifp) v(ifn) v(mixrf) v(vdd_board) i(vsup) v(xmix.dp) v(xmix.dn)
 .tran 10p 2200n 0 20p uic
 
 .control
@@ -34,6 +39,24 @@ meas tran idle_minn min v(ifn) from=1600n to=1800n
 meas tran idle_a    avg i(vsup) from=1600n to=1800n
 let idle_pp_mv = max(idle_maxp - idle_minp, idle_maxn - idle_minn)*1e3
 echo "idle_pp_mv = $&idle_pp_mv"
+
+* drains and outputs after start-up, and the drains' excursion on the way
+meas tran drain_peak_p max v(xmix.dp) from=100n to=1600n
+meas tran drain_peak_n max v(xmix.dn) from=100n to=1600n
+meas tran drain_idle_p avg v(xmix.dp) from=1600n to=1800n
+meas tran drain_idle_n avg v(xmix.dn) from=1600n to=1800n
+meas tran out_idle_p   avg v(ifp)     from=1600n to=1800n
+meas tran out_idle_n   avg v(ifn)     from=1600n to=1800n
+let drain_peak_v  = max(drain_peak_p, drain_peak_n)
+let drain_cm_v    = (drain_idle_p + drain_idle_n)/2
+let if_cm_idle_v  = (out_idle_p + out_idle_n)/2
+let if_idle_min_v = min(out_idle_p, out_idle_n)
+let if_idle_max_v = max(out_idle_p, out_idle_n)
+echo "drain_peak_v = $&drain_peak_v"
+echo "drain_cm_v = $&drain_cm_v"
+echo "if_cm_idle_v = $&if_cm_idle_v"
+echo "if_idle_min_v = $&if_idle_min_v"
+echo "if_idle_max_v = $&if_idle_max_v"
 
 * conversion window, LO and tone on
 meas tran supply_v avg v(vdd_board) from=2000n to=2200n

@@ -22,6 +22,19 @@ vlon    lonsrc     0          dc 0 sin(0 {-lo_emf} 870e6)
 rlop    lopsrc     lop_board  50
 rlon    lonsrc     lon_board  50
 
+* Unit counts of the cascode and tail arrays, so that one saved unit gives
+* the current of its array. They must follow mix_gm and switch_quad.
+.param cascode_units = 12
+.param tail_units    = 13
+vcasn   casunits   0  {cascode_units}
+vtailn  tailunits  0  {tail_units}
+
+.save v(ifp) v(ifn) v(xmix.dp) v(xmix.dn) v(casunits) v(tailunits)
+.save @m.xmix.xcore.xgm.xmcp01.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xmix.xcore.xgm.xmcn01.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xmix.xcore.xquad.xtailp01.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xmix.xcore.xquad.xtailn01.msky130_fd_pr__pfet_01v8_lvt[id]
+
 * 50 ns for the LO to settle the quad, then one 100 ns period of the
 * 10 MHz grid
 * The amplifier's tighter tolerances stop this run at its first step.
@@ -45,7 +58,21 @@ while index < 4
   end
   run
   let vif = v(ifp) - v(ifn)
-  linearize vif
+
+  * the half currents, the tails and the drain swing of the main run
+  if index = 0
+    let half_p = @m.xmix.xcore.xgm.xmcp01.msky130_fd_pr__nfet_g5v0d10v5[id]*v(casunits)
+    let half_n = @m.xmix.xcore.xgm.xmcn01.msky130_fd_pr__nfet_g5v0d10v5[id]*v(casunits)
+    let tail_p = @m.xmix.xcore.xquad.xtailp01.msky130_fd_pr__pfet_01v8_lvt[id]*v(tailunits)
+    let tail_n = @m.xmix.xcore.xquad.xtailn01.msky130_fd_pr__pfet_01v8_lvt[id]*v(tailunits)
+    let drains = v(xmix.dp) - v(xmix.dn)
+    linearize vif half_p half_n tail_p tail_n drains
+    set wr_vecnames
+    wrdata mixer_twotone_inside.dat half_p half_n tail_p tail_n drains
+    unset wr_vecnames
+  else
+    linearize vif
+  end
   if index = 0
     wrdata mixer_twotone_default_high.dat vif
   end

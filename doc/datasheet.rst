@@ -416,7 +416,8 @@ over 36 times the SR current (project row ``st_ratio``, 0.8 to 1.25): it is
 0.92 at tt with the ST drain at 0.725 V and the SR drain at 0.689 V, 0.88
 at ss_cold and 0.92 at ss_hot, ss_hot_low_rc and ff_cold (``signoff sim``
 of bench ``mgtr``, 2026-12-23), and 0.84 to 1.04 over the 20 mismatch
-samples of the signoff run of the same day. The rest of the gap is the DC drop on Ls and the common source.
+samples of the signoff run of the same day, before bench ``mgtr`` left the
+mismatch samples to bench ``mismatch``. The rest of the gap is the DC drop on Ls and the common source.
 
 6 Secondary-bias code
 =====================
@@ -613,20 +614,23 @@ fifth and higher orders, which grow with the tone level, decide the IM3
 extracted core, whose capacitance-only extraction leaves the DC sweeps as
 the schematic has them.
 
-10 Mixer, first cut
-===================
+10 Mixer
+========
 
 gavmix is the double-balanced MGTR Gilbert mixer with a tuned load that
 follows the amplifier. Its RF pins take the amplifier's output through a
 board image filter and a lumped balun, its LO pins take 870 MHz in
-antiphase at 0 dBm a side, and its 45 MHz IF drives the next stage directly.
-It has its own iref and code pins. The first cut is a schematic with
-estimated wire loads; its core is not drawn yet.
+antiphase at 0 dBm a side, and its 45 MHz IF drives the next stage directly
+from a transimpedance stage that holds the quad's drains near 0.45 V. MT2
+is biased from a constant-gm cell whose resistor is the same poly as the
+stage's feedback resistors. It has its own iref and code pins, and code 8
+is the default. The mixer is a schematic with estimated wire loads; its
+core is not drawn yet.
 
-The mixer's figures from ``signoff run`` of 2026-12-23 (schematic) are
-listed in the next table, as worst over tt, ss_cold, ss_hot, ff_cold and
-ss_hot_low_rc unless a corner is named. The noise figures are estimates
-from .noise with the quad held in one state.
+The mixer's figures from ``signoff sim`` of its benches on 2026-12-24
+(schematic) are listed in the next table, as worst over tt, ss_cold,
+ss_hot, ff_cold and ss_hot_low_rc unless a corner is named. The noise
+figures are estimates from .noise with the quad held in one state.
 
 .. list-table::
    :header-rows: 1
@@ -637,43 +641,65 @@ from .noise with the quad held in one state.
      - Limit
    * - Conversion gain
      - -40 dBm at 915 MHz, IF over the available RF voltage
-     - 7.26 dB (10.49 dB at tt)
+     - 9.32 dB (10.97 dB at tt)
      - 6 dB or more
    * - Supply power
      - LO on, bias included, tt
-     - 6.26 mW
+     - 7.11 mW
      - 7.2 mW or less
    * - IF common mode
      - LO on
-     - 0.50 to 0.66 V
+     - 0.556 to 0.655 V
      - 0.5 to 0.8 V
+   * - IF pins idle
+     - LO off, after start-up
+     - 0.022 mV peak to peak
+     - 1 mV or less
    * - IIP3 at the RF source
      - 910 and 920 MHz, -12.5 dBm per tone
-     - 3.85 dBm (5.43 dBm at tt), unmet
+     - 14.60 dBm (18.42 dBm at tt)
      - +5 dBm or more
    * - IIP3 over code 0
      - same, tt
-     - -1.29 dB, unmet
+     - 5.20 dB
      - 5 dB or more
    * - S11 through the balun
      - 902 to 928 MHz
-     - -20.1 dB
+     - -20.4 dB
      - -10 dB or less
    * - LO port reflection
      - 857 to 883 MHz, ports in antiphase, LO off
-     - -17.8 dB
+     - -17.4 dB
      - printed
    * - LO at the RF source
      - 0 dBm LO
-     - -132 dBm
+     - -133 dBm
      - -50 dBm or less
    * - SSB noise figure, estimate
      - image band doubled
-     - 18.3 to 22.7 dB, unmet
+     - 28.4 to 31.4 dB, unmet
      - 14 dB or less
+   * - IF stage loops, phase margin
+     - differential, output common mode, drain trim
+     - 62.3, 63.0 and 85.4 degrees
+     - 60 degrees or more
+   * - Largest voltage across a 1.8 V device
+     - +5 dBm through the balun, LO on
+     - 1.981 V at ff_cold, unmet (1.80 V at tt)
+     - 1.98 V or less
 
-The cascade at tt, with each block at its own iref and code 8, gives 21.9 dB
-of conversion gain and -5.88 dBm of IIP3 at the amplifier's input, against
-20 dB and -6 dBm. Its SSB noise estimate, with the 825 MHz band taken
-through the amplifier and the board filter, is 9.59 dB against 6 dB. The
-mixer's design and its failures are in the design notes, section 18.
+The maximum RF input is +5 dBm at the mixer's source, which is what the
+amplifier gives at its 0 dBm maximum. There every device of the core stays
+below the supply. The largest 1.8 V voltage is the supply across its
+decoupling, and at ff_cold, where the supply is 1.98 V, the bond wire rings
+1 mV above it when the tone and the LO step on. The drains rise to 1.3 to
+1.7 V for about 250 ns after the supply ramp and settle within 600 ns,
+so the IF is ready 1 us after the supply. An LO 3 dB low costs 1.85 dB of
+conversion gain at ss_hot_low_rc (7.47 dB).
+
+The cascade at tt, with each block at its own iref and code 8, gives
+22.55 dB of conversion gain and 3.40 dBm of IIP3 at the amplifier's input,
+against 20 dB and -6 dBm. Its SSB noise estimate, with the 825 MHz band
+taken through the amplifier and the board filter, is 18.28 dB against 6 dB.
+The mixer's design and its failures are in the design notes, sections 18,
+26 and 27.

@@ -1171,3 +1171,267 @@ the level, as the fifth and higher orders do, and is not the supply node of
 MC's gate. The model stops at fifth order. A seventh order needs the linear
 transfers to 7 times 920 MHz (the grid now ends at 5.12 GHz) and a seventh
 degree in the gate axis of the pair's fit, and has not been tried.
+
+24 Turn-on past its row
+=======================
+
+Bench ``turnon`` read its turn-on phase from 0.1 to 1.5 us, and a turn-on
+that had not settled there gave no figure. With the start-up bypass left
+open (planted fault ``start_bypass_open``) the faults check therefore saw an
+error, not a failing row, and counted a miss. The code step now comes at
+2.3 us, so the turn-on phase runs 2.2 us, past the 2 us of row ``turnon``.
+A turn-on that has not settled within the phase is printed as the phase's
+length, a lower bound, and the post script refuses to print such a bound
+when the phase is not longer than the limit. With the fault, on a copy at
+tt on the extracted core, the ST gate ends the phase 7.66 mV from its
+operating point and the bench prints 2.2 us, which fails the row
+(``signoff sim`` of bench ``turnon``, 2026-12-24). The clean design still
+turns on in 0.91 us at tt. The patch was made again, because the size
+comments added to bias_start had moved its lines.
+
+25 One two-tone run a mismatch sample
+=====================================
+
+Each of the 20 mismatch samples ran the default-code two-tone transient
+twice, once in bench ``mgtr`` for rows ``mismatch_iip3`` and
+``mismatch_improvement`` and once in bench ``mismatch`` beside the model.
+Bench ``mismatch`` now runs the two-tone transients of ``mgtr.sp`` (default
+code and code 0) in each sample and prints the transistor figures of both
+rows beside the model's, and the two rows read it. Bench ``mgtr`` keeps its
+rows at the corners (``mgtr_improvement`` at tt, ``st_ratio`` at every
+corner) and no longer runs in the samples, so the ST to SR ratio is no
+longer printed sample by sample. Two samples take 2 min 23 s on two cores
+(``signoff sim`` of bench ``mismatch``, 2026-12-24), against three
+two-tone transients and two operating points a sample before.
+
+26 Mixer, second cut
+====================
+
+The second cut keeps the first cut up to the quad and changes what follows
+it, so that the transconductor's IM3 sets the IIP3 and ST2's cancellation
+shows. The IF stage was built first, because it sets the power that is
+left, and the transconductor took the rest. Every figure in this section is
+from ``signoff sim`` on the schematic with estimated wire loads,
+2026-12-24, unless a scratch run is named.
+
+Blocks
+------
+
+``mix_if`` holds each quad drain at a virtual ground near 0.45 V. It is a
+two-stage Miller amplifier with a low-threshold PMOS input pair (300 uA),
+class-A low-threshold NMOS outputs with PMOS sources, and poly feedback
+resistors of 2.07 kohm (res_high_po, 1.41 um wide) with 0.66 pF across
+each. NMOS sinks on the iref mirror take about 80 % of each drain's DC, and
+trim units take the rest. A slow loop (10 uA, 3.2 pF) trims them to 3/11
+of vdd at the drains, and the output loop holds the IF at 4/11 of vdd.
+``mix_load`` keeps the node A tuning and returns each drain to vss through
+1.5 pF. ``switch_quad`` has 20 units of 5/0.35 um a switch and tails of
+13 units of 10/1 um a side (0.65 mA), all mirrored from iref, and
+``lo_bias`` sets the switch gates at 0.3 of vdd from a 10 uA divider.
+``mix_gm`` has 4 MT2 units and 5 ST2 units a half behind 0.14 pF, and a
+cascode of 12 thick-oxide units of 10/0.5 um a half. ``mix_bias`` takes
+iref into its own diode and feeds MR2 from a K = 4 beta multiplier whose
+NMOS units run at the current density of an MT2 unit and whose resistor is
+the feedback resistor's poly, so that gm of MT2 times the feedback
+resistance holds over the corners (0.97 dB of spread in gm times R over
+the five corners in its own runs, against 4.44 dB with a plain 100 uA).
+
+The figures of the whole mixer at -12.5 dBm per tone are listed below
+(benches ``mixer_twotone``, ``mixer_transient`` and ``mixer_if_loops``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_hot_low_rc
+   * - IIP3, worse side (dBm)
+     - 18.42
+     - 15.07
+     - 14.60
+     - 17.36
+     - 17.29
+   * - IIP3 over code 0 (dB)
+     - 5.20
+     - 4.23
+     - 3.40
+     - 2.74
+     - 3.32
+   * - Conversion gain, transient (dB)
+     - 10.97
+     - 10.97
+     - 10.36
+     - 10.99
+     - 9.32
+   * - Peak RF current of a half over tail DC
+     - 0.44
+     - 0.46
+     - 0.41
+     - 0.47
+     - 0.42
+   * - Drain swing, peak (mV)
+     - 36.3
+     - 34.8
+     - 37.4
+     - 36.5
+     - 33.9
+   * - Differential loop phase margin (deg)
+     - 68.2
+     - 62.5
+     - 74.2
+     - 66.5
+     - 62.3
+   * - Output common-mode loop (deg)
+     - 75.4
+     - 72.8
+     - 76.5
+     - 74.4
+     - 63.0
+   * - Drain loop (deg)
+     - 87.5
+     - 86.9
+     - 90.4
+     - 85.4
+     - 90.4
+
+The conversion gain spans 9.32 to 10.99 dB, 1.7 dB, against 7.26 to
+13.11 dB in the first cut. The supply power is 7.11 mW at tt with the LO on.
+
+Failures on the way
+-------------------
+
+The scratch run with an ideal linear transconductor (0.119 mA a tone a
+half into node A) feeding the real quad, ``lo_bias``, ``mix_load`` and the
+first ``mix_if`` gave 15.9 dBm at -12.5 dBm per tone and 7.15 dB of gain at
+tt, against the 24 dBm that the plan asks of it. With the drains held by
+ideal sources instead, node A and the quad gave 28.7 dBm, so the IF stage
+set the IM3. A retune of the stage (a longer input pair with more current,
+low-threshold outputs, a higher output reference) reached 18.9 dBm in the
+same scratch run, where ideal-element diagnostics put the output stage
+first. 24 dBm was not reached at this power. In the whole mixer, whose real
+transconductor drives the stage about 3.7 dB harder than the scratch run
+did, the improvement was then 3.65 dB at tt. Three recorded attempts
+followed on ``mixer_improvement`` in bench ``mixer_twotone`` at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Code 8 (dBm)
+     - Code 0 (dBm)
+     - Improvement (dB)
+     - Gain (dB)
+   * - 3. Rf from 2.07 to 1.74 kohm, about 60 uA less bias
+     - 16.96
+     - 13.22
+     - 3.74
+     - 9.83
+   * - 4. Rf back, Miller capacitor 0.17 pF, a third of the first-stage
+       load off cmfb
+     - 17.93
+     - 13.20
+     - 4.74
+     - 10.98
+   * - 5. Miller capacitor 0.12 pF, 3.96 kohm zero resistor, 6 output
+       units a side, output reference at 4/11 of vdd (kept)
+     - 18.42
+     - 13.22
+     - 5.20
+     - 10.95
+
+A lower Rf bought 0.13 dB for 1.15 dB of gain, because the output stage's
+IM3 follows its current, not its swing. The loop gain at 60 MHz, where the
+worse IM3 product falls, is what worked: it rose from 13.5 to 16.9 dB at
+tt. The Miller capacitor was limited by the output common-mode loop at
+ss_hot_low_rc, which fell to 44 degrees until a third of the first-stage
+load was moved from cmfb to fixed units. A class-AB output with AC-coupled
+PMOS sources put too much capacitance on the first stage and left the
+differential loop at 52 to 58 degrees, and was dropped.
+
+The thin-oxide cascode of the first cut would take node A's swing above
+vdd across its drain and bulk. Bench ``mixer_stress`` gave 2.65 V there at
+tt on the first cut, so the cascode is thick oxide. The thick cascode
+holds the MT2 drain at 0.73 V at tt and 0.51 V at ss_cold, lower than the
+thin one did, and moved the transconductor's null from code 8 past code 15
+with 1 ST2 unit. ST2 went to 5 units a half behind 0.14 pF, which puts the
+null at code 8 at tt (30.56 dBm against 14.04 dBm at code 0) and at code 9
+at ss_cold, 0.16 dB above code 8 (bench ``mixer_gm``). No ST2 size and Cc2
+found put both corners on code 8. The null falls at code 5 at ff_cold and
+at codes 7 to 9 hot.
+
+With the switch gates at 0.35 of vdd the tails of 5/0.5 um held only
+94 mV over their saturation at ss_cold and 1.62 V and ran 19 % below their
+diode. The gates now sit at 0.3 of vdd, where the drains at 0.45 V still
+keep the on-switch saturated at the LO peak, and the tails are 1 um long,
+7 % below their diode there.
+
+ST2's 5 units add about a quarter to the RF current of a half, so the peak
+RF current over the tail DC is 0.44 at tt, over its 0.4 budget (0.41 to
+0.47 at the other corners, within 0.5). 0.72 mA tails would bring it to 0.4
+and need 0.14 mA more than the 7.2 mW of ``mixer_power`` leaves at
+7.11 mW.
+
+The noise estimate of the second cut is 28.4 to 31.4 dB, against 18.3 to
+22.7 dB for the first cut. At 45 MHz the sinks give 64 % of the IF-side
+noise at tt, the first-stage loads 14 %, the tails 13 % and the input pair
+4 % (shares of the .noise run of bench ``mixer_noise``). A sink of about
+0.7 mA in 0.45 V of headroom has a noise current near that of a 650 ohm
+resistor, and the stage's feedback turns it into IF voltage as it does the
+signal. ``mixer_nf`` and ``frontend_nf`` stay in ``signoff/pending``.
+
+At +5 dBm through the balun with the LO on, the largest voltage across any
+1.8 V device is the supply across the supply decoupling and the other
+rail-to-rail devices: 1.80 V at tt and 1.981 V at ff_cold, where the supply
+is 1.98 V and the 1 nH bond wire rings 1 mV above it when the tone and the
+LO step on. From 10 to 40 ns the peak is 1.98001 V, and 1.97998 V after
+that. The core's own
+devices stay below the supply. Envelopes ramped over 20 ns were tried to
+take the ring out and stopped on the ESD diodes' internal nodes at every
+corner, with and without Gear's method. ``mixer_stress`` stands in
+``signoff/pending`` at ff_cold. The thick-oxide cascode sees 2.29 V and the
+ESD diodes 2.27 V there, against their 5.5 V ratings.
+
+The drains rise to 1.32 to 1.74 V for about 250 ns after the supply ramp,
+while the tails run ahead of the trim of the sinks and the input pair is
+off, and settle within 600 ns. Both drains and outputs are at their common
+modes in the idle window at every corner, and the IF pins are quiet to
+0.022 mV peak to peak there, ss_cold included.
+
+27 Mixer code, low LO, step-up and crossings
+============================================
+
+The default code was chosen again at -12.5 dBm per tone. The whole mixer
+at tt gives 17.82, 18.19, 18.42, 18.64 and 18.72 dBm at codes 6 to 10, each
+against 13.22 dBm at code 0 (``signoff sim`` of bench ``mixer_twotone``
+with ``--at mix_code``, 2026-12-24). It still rises past code 8 because
+beyond the transconductor's null its IM3 changes sign and partly cancels
+the IF stage's, a cancellation between two stages that does not follow the
+corners. Code 8, where the transconductor's own null lies (bench
+``mixer_gm``), stays the default.
+
+With the LO 3 dB low at ss_hot_low_rc the conversion gain is 7.47 dB,
+against 9.32 dB at the full LO and the locked 6 dB, and 9.56 dB at tt
+(``signoff sim`` of bench ``mixer_transient`` on a copy with the LO EMF
+divided by the square root of 2, 2026-12-24). The row holds, so nothing was
+mended.
+
+One recorded attempt on ``mixer_nf`` put a 2:1 step-up ahead of the pins:
+the board balun was retuned for 200 ohm across (17.4 nH, 1.74 pF) and the
+pins terminated in 100 ohm each. At tt the noise estimate fell from 29.8 to
+23.9 dB, still over 14 dB, and S11 was -23.7 dB, but the gates then see
+twice the voltage, the RF current of a half reaches about 0.88 of its tail,
+and the four two-tone transients had not finished after 30 minutes. The
+25 ohm input meets more rows and is kept.
+
+The mixer's short benches ran once at the three crossings outside the
+sign-off set (``make crossings``, 2026-12-24, schematic). The mixer works
+at each, with 9.38 to 11.95 dB of conversion gain, but two rows miss. At
+ff, 1.62 V and 85 C the IF common mode is 0.389 V against 0.5 V: the output
+common-mode loop runs out of range, with cmfb at its diode's full current
+(0.76 V) and the output NMOS gates still at 0.60 V. At ss with low R and C
+and -40 C the differential and output common-mode loops keep 57.6 and 57.2
+degrees against 60. Both stand in ``signoff/pending`` as crossing cases.
+The record is in ``signoff/crossings/record.md``.

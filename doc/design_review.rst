@@ -347,9 +347,9 @@ wrong.
        0.59 to 1.24 us over the corners; code 0 to 8 takes 0.69 to 1.02 us
        and is still 2.5 mV off 1.2 us after the step at ss_hot_low_rc.
      - Bench ``turnon`` and project row ``turnon`` at every corner (2 us,
-       aim 1 us); planted fault ``tests/faults/start_bypass_open.patch``, a
-       listed miss (the bench gives no value, not a failing one);
-       ``tests/test_turnon.py``
+       aim 1 us); planted fault ``tests/faults/start_bypass_open.patch``,
+       caught by row ``turnon`` because the bench prints an unsettled
+       turn-on as its 2.2 us phase; ``tests/test_turnon.py``
    * - W6
      - The SR drain sat 0.07 to 0.10 V above the ST drain, because xcr was
        a thin-oxide device with its gate on vdd while MC is thick oxide. The
@@ -452,3 +452,138 @@ from the mixer as first built, a schematic with estimated wire loads.
        the mixer's two-tone runs, 100 ns after 100 ns for the cascade, and
        the front-end benches at tt alone.
      - The time of ``.ci/run`` on a clean clone (README, section 4)
+
+5 Findings on the mixer's first cut
+===================================
+
+The first cut was run at tt and ss_cold on the schematic with scratch
+variants, and the plan's section on the second cut was then reviewed in
+its own right (section 6). The table below holds the findings on the first
+cut, Y1 to Y5. The last column names the runs of the second cut, each on
+the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - With node A held the transconductor gave 15.6, 19.3 and 11.5 dBm at
+       codes 0, 1 and 8 at tt, so ST2 was about eight times too strong and
+       code 8 made it 4.2 dB worse than code 0.
+     - serious
+     - MT2 cut to 4 units a half, ST2 sized for its null at code 8 behind
+       the thick cascode: 5 units a half behind 0.14 pF. The transconductor
+       gives 30.56 dBm at code 8 against 14.04 dBm at code 0 at tt. At
+       ss_cold it peaks at code 9, 0.16 dB above code 8.
+     - Bench ``mixer_gm`` (``make transconductor``), codes 0 to 15 at tt and
+       ss_cold, printed and labelled as the block alone
+   * - Y2
+     - The tails carried 0.505 mA a side against an RF peak of 0.64 mA a
+       half. With an ideal linear transconductor the rest of the mixer
+       allowed only 5.8 dBm, and node A swung 191 mV a tone.
+     - serious
+     - Tails of 0.65 mA a side on 1 um units, 4 MT2 units. The peak RF
+       current of a half over its tail DC is 0.44 at tt and 0.41 to 0.47
+       at the other corners, against a budget of 0.4 at tt and 0.5 at
+       every corner.
+     - Bench ``mixer_twotone`` prints ``modulation``, ``rf_peak_half_ma``
+       and ``tail_ma`` at every corner
+   * - Y3
+     - The IF spanned 0.35 to 0.86 V at tt and the on-switch VSD fell to
+       0.14 V, so the switches went into triode.
+     - serious
+     - Block ``mix_if``, a transimpedance stage that holds the quad drains
+       near 0.45 V. The drains swing 34 to 37 mV peak at -12.5 dBm per
+       tone over the corners.
+     - Bench ``mixer_twotone`` prints ``drain_swing_mv``; rows
+       ``mixer_if_loop_phase_margin``, ``mixer_cm_loop_phase_margin`` and
+       ``mixer_drain_loop_phase_margin``
+   * - Y4
+     - The conversion gain spread from 7.13 to 12.97 dB over the corners,
+       and an LO 3 dB low cost 1.57 dB at tt.
+     - serious
+     - MT2 is biased from block ``mix_bias``, a constant-gm cell whose
+       resistor is the IF stage's feedback poly. The gain spans 9.30 to
+       11.01 dB over the five corners.
+     - Bench ``mixer_transient``, rows ``mixer_function`` and
+       ``mixer_function_tt``; the low-LO run at ss_hot_low_rc in the design
+       notes
+   * - Y5
+     - MT2's noise resistance at the halved EMF put the SSB estimate near
+       20 dB.
+     - serious
+     - A 2:1 step-up ahead of 100 ohm a pin was run as a recorded attempt
+       (design notes); the 25 ohm input is kept. The second cut's IF stage
+       adds the noise of its drain sinks, and the estimate is 28.4 to
+       31.4 dB.
+     - Bench ``mixer_noise``, row ``mixer_nf`` (in ``signoff/pending``)
+
+6 Findings on the second-cut plan
+=================================
+
+The plan's section on the second cut was reviewed by hand calculation
+against the first cut's runs before the IF stage existed. Its findings Z1
+to Z5 set the order of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Z1
+     - On 0.8 mA the IF stage would have an open-loop gain of 2 to 4 at
+       45 MHz, the drains would swing 150 to 300 mV and each output, which
+       must deliver 0.25 mA at the envelope peak, would cut off.
+     - blocker
+     - ``mix_if`` was sized first, at ss_hot and 1.62 V, on about 1.44 mA
+       at tt with class-A outputs. The differential loop gain is 16.9 dB at
+       60 MHz at tt.
+     - Bench ``mixer_if_loops`` at every corner; bench ``mixer_twotone``
+       (``drain_swing_mv``)
+   * - Z2
+     - The ratio of RF peak to tail current caps MT2's gm times any
+       step-up, so the SSB estimate cannot fall much below 16.5 dB.
+     - major
+     - ``mixer_nf`` stays in ``signoff/pending`` with its best figure; the
+       2:1 step-up was run once as a recorded attempt.
+     - Bench ``mixer_noise``
+   * - Z3
+     - One common-mode loop was planned for two common-mode nodes, and with
+       the tails up before the sinks the drains would rise and turn the
+       PMOS input pair off.
+     - major
+     - A slow loop trims the sinks to 3/11 of vdd at the drains, and the
+       output loop holds the IF at 4/11 of vdd. In bench
+       ``mixer_transient`` every node starts at 0 V with the trim
+       capacitor empty, so the tails come up ahead of the sinks. The drains
+       rise to 1.53 V at tt, the loop pulls them down, and both drains and
+       outputs sit at their common modes in the idle window.
+     - Bench ``mixer_transient`` (``drain_peak_v``, ``drain_cm_v``,
+       ``if_cm_idle_v``); row ``mixer_drain_loop_phase_margin``
+   * - Z4
+     - Scaled from the first cut, 6 MT2 units gave a ratio of 0.50 to 0.55
+       against a 0.7 mA tail.
+     - major
+     - 4 MT2 units and 0.65 mA tails. ST2's 5 units add about a quarter to
+       the RF current, so the ratio is 0.44 at tt, over its 0.4 budget,
+       because 0.72 mA tails would need 0.14 mA that ``mixer_power`` does
+       not leave.
+     - Bench ``mixer_twotone`` (``modulation``)
+   * - Z5
+     - A 20 dBm stage after the transconductor would have left an
+       improvement of only 4.1 to 5.4 dB.
+     - major
+     - The scratch run with an ideal linear transconductor gave 15.9 dBm
+       with the first ``mix_if`` and 18.9 dBm after it was retuned, short of
+       24 dBm. The stage's loop gain at 60 MHz was then raised in the whole
+       mixer until the improvement reached 5.20 dB at tt.
+     - Design notes, section 26; row ``mixer_improvement``

@@ -84,6 +84,19 @@ def run_deck(path, folder):
     return run.stdout.splitlines()
 
 
+def run_opened(deck, header, netlist, folder, circuit):
+    """The figures that ngspice prints for deck with circuit ahead of its body."""
+    with open(deck) as handle:
+        title, body = handle.read().split("\n", 1)
+    path = os.path.join(folder, os.path.basename(deck))
+    with open(path, "w") as handle:
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{circuit}{body}")
+    figures = [line for line in run_deck(path, folder) if FIGURE.match(line)]
+    if not figures:
+        raise LoopError(f"ngspice printed no figures on {path}")
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     which = argv[0] if argv else "amplifier"
@@ -95,14 +108,7 @@ def main(argv=None):
         header, netlist, folder = signoff_paths()
         with open(source or netlist) as handle:
             core = open_core(handle.read(), cell)
-        with open(deck) as handle:
-            title, body = handle.read().split("\n", 1)
-        path = os.path.join(folder, os.path.basename(deck))
-        with open(path, "w") as handle:
-            handle.write(f"{title}\n.include {header}\n.include {netlist}\n{core}{body}")
-        figures = [line for line in run_deck(path, folder) if FIGURE.match(line)]
-        if not figures:
-            raise LoopError(f"ngspice printed no figures on {path}")
+        figures = run_opened(deck, header, netlist, folder, core)
     except (OSError, LoopError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -107,8 +107,9 @@ def dsb_noise_figure_db(source_density, input_side_density, output_side_density,
 def estimated_conversion_gain_v(held_gain_rf, if_impedance_if, if_impedance_rf):
     """EMF-to-IF conversion gain from an AC run with the switching quad held.
 
-    The held quad sees the IF load at the RF, so the gain is rescaled to the
-    load at the IF. Hard switching passes 2/pi of the held gain to the IF.
+    The held quad's drain current meets the IF stage's transimpedance at the
+    RF, so the gain is rescaled to the transimpedance at the IF. Hard
+    switching passes 2/pi of the held gain to the IF.
     """
     for name, number in (("held gain", held_gain_rf), ("IF impedance at the IF", if_impedance_if),
                          ("IF impedance at the RF", if_impedance_rf)):

@@ -14,8 +14,8 @@ SOURCE_OHM = 50.0
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # Shares that reach the IF without passing the quad's sources: the switches,
-# the LO terminations and gate bias, and the IF load resistors.
-OUTPUT_SIDE = re.compile(r"\.xquad\.xq\d|\.xlob\.|\.xload\.xri")
+# the LO terminations and gate bias, and the IF stage with its sinks.
+OUTPUT_SIDE = re.compile(r"\.xquad\.xq\d|\.xlob\.|\.xif\.")
 
 # testbench, and whether the image band is simulated or the RF band doubled
 BENCHES = {"mixer":    ("benches/mixer_noise.sp", False),
@@ -44,6 +44,26 @@ def held_core(text):
     if held != 1:
         raise NoiseError(f"found {held} lo_bias instances in mix_core, not one")
     return ".global vgq_held_off\n" + "\n".join(lines) + "\n"
+
+
+def with_drain_ports(top, board):
+    """gavmix and the board with the quad drains brought out as mixdp and mixdn.
+
+    The IF stage's transimpedance from the drains, at the IF and at the RF,
+    rescales the held quad's gain, so a probe current is put between them.
+    """
+    lines = top.splitlines()
+    lines[0] = lines[0] + " dp dn"
+    found = 0
+    rows = board.splitlines()
+    for index, line in enumerate(rows):
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] == "gavmix":
+            rows[index] = " ".join(fields[:-1] + ["mixdp", "mixdn", "gavmix"])
+            found += 1
+    if found != 1:
+        raise NoiseError(f"found {found} gavmix instances on the board, not one")
+    return "\n".join(lines) + "\n", "\n".join(rows) + "\n"
 
 
 # ============================================================================
@@ -142,9 +162,14 @@ def main(argv=None):
             core = held_core(handle.read())
         with open("spice/gavmix.spice") as handle:
             top = subcircuit(handle.read(), "gavmix") + "\n"
+        with open("benches/mixer_board.spice") as handle:
+            top, board = with_drain_ports(top, handle.read())
         with open(deck) as handle:
             title, body = handle.read().split("\n", 1)
         path = os.path.join(folder, os.path.basename(deck))
+        if ".include mixer_board.spice\n" not in body:
+            raise NoiseError(f"{deck} does not include mixer_board.spice")
+        body = body.replace(".include mixer_board.spice\n", board)
         body = body.replace(".include ", f".include {os.path.abspath('benches')}/")
         with open(path, "w") as handle:
             handle.write(f"{title}\n.include {header}\n.include {netlist}\n{core}{top}{body}")

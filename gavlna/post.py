@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from gavlna.compression import analyse, describe, load_record
-from gavlna.turnon import Phase, settling
+from gavlna.turnon import NotSettled, Phase, settling
 from gavlna.mixer import (conversion_gain_db, load_reflections, mixer_iip3, tone_dbm,
                           worst_return_db)
 from gavlna.noise import noise_figure_db
@@ -36,9 +36,10 @@ SETTLE_V                   = 2e-3
 # Turn-on and code steps, as in benches/turnon.sp
 TURNON_PIN_DBM = -40.0
 TURNON_RAMP_S  = 100e-9
-TURNON_OFF_S   = 1500e-9
-TURNON_ON_S    = 2300e-9
-TURNON_STOP_S  = 3500e-9
+TURNON_OFF_S   = 2300e-9
+TURNON_ON_S    = 3100e-9
+TURNON_STOP_S  = 4300e-9
+TURNON_LIMIT_S = 2e-6
 
 # Mixer, as in benches/mixer_transient.sp and benches/mixer_twotone.sp
 LO_HZ              = 870e6
@@ -212,7 +213,19 @@ def turnon(folder):
     ramp = Phase("turn-on", TURNON_RAMP_S, TURNON_OFF_S)
     off = Phase("code 8 to 0", TURNON_OFF_S, TURNON_ON_S)
     back = Phase("code 0 to 8", TURNON_ON_S, TURNON_STOP_S)
-    start = settle(ramp, ["gst"], finals=at_code8)
+    # A turn-on that has not settled is printed as the phase's length, a
+    # lower bound, and only where that bound lies above the row's limit.
+    try:
+        start = settle(ramp, ["gst"], finals=at_code8)
+    except NotSettled as error:
+        length = ramp.stop - ramp.start
+        if length <= TURNON_LIMIT_S:
+            raise WaveformError(f"turn-on phase of {length * 1e6:g} us is not longer than the "
+                                f"{TURNON_LIMIT_S * 1e6:g} us limit, so its lower bound decides nothing")
+        print(f"turn-on not settled in its record ({error})")
+        say("turnon_us", length * 1e6)
+        print(f"turnon_us is a lower bound, the length of the turn-on phase")
+        return
     say("turnon_us", start.seconds * 1e6)
     say("turnon_mt_us", settle(ramp, ["rfin"], gain_db=float("inf"), finals=at_code8).seconds * 1e6)
     # No row holds the code steps, so a step that has not settled in the
@@ -259,6 +272,34 @@ def mixer_twotone(folder):
     say("iip3_25dbm_dbm", results["default", "low"]["iip3_dbm"])
     say("iip3_code0_25dbm_dbm", results["code0", "low"]["iip3_dbm"])
     say("iip3_delta_25dbm_db", results["default", "low"]["iip3_dbm"] - results["code0", "low"]["iip3_dbm"])
+    ratio, peak, tail, swing = modulation_and_swing(os.path.join(folder, "mixer_twotone_inside.dat"),
+                                                    start, stop)
+    say("modulation", ratio)
+    say("rf_peak_half_ma", peak * 1e3)
+    say("tail_ma", tail * 1e3)
+    say("drain_swing_mv", swing * 1e3, 2)
+
+
+def modulation_and_swing(path, start, stop):
+    """Peak RF current of the worse half over its tail DC, and the drains' peak swing."""
+    time, columns = load_record(path)
+    names = ("half_p", "half_n", "tail_p", "tail_n", "drains")
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise WaveformError(f"{path} lacks {', '.join(missing)}")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 16:
+        raise WaveformError(f"{path}: fewer than 16 points from {start:g} to {stop:g} s")
+    ratios = {}
+    for side in ("p", "n"):
+        half = columns[f"half_{side}"][window]
+        tail = float(np.mean(columns[f"tail_{side}"][window]))
+        if not tail > 0:
+            raise WaveformError(f"{path}: tail {side} carries {tail:g} A, not a positive current")
+        ratios[side] = (float(np.max(np.abs(half - np.mean(half)))), tail)
+    peak, tail = max(ratios.values(), key=lambda pair: pair[0] / pair[1])
+    drains = columns["drains"][window]
+    return peak / tail, peak, tail, float(np.max(np.abs(drains - np.mean(drains))))
 
 
 def mixer_ac(folder):
@@ -279,10 +320,15 @@ def frontend(folder):
     say("iip3_high_dbm", result["iip3_high_dbm"])
 
 
+def transconductor(folder):
+    from gavlna.mixer_gm import mixer_gm
+    mixer_gm(folder)
+
+
 BENCHES = {"twotone": twotone, "mgtr": mgtr_figures, "transient": transient, "turnon": turnon, "ac": ac,
            "stability": stability, "noise": noise, "compression": compression,
            "mixer_transient": mixer_transient, "mixer_twotone": mixer_twotone,
-           "mixer_ac": mixer_ac, "frontend": frontend}
+           "mixer_ac": mixer_ac, "mixer_gm": transconductor, "frontend": frontend}
 
 
 def main(argv=None):

@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 
 .subckt gavmix rfp rfn lop lon ifp ifn iref code3 code2 code1 code0 vdd vss
-xcore   gp gn sp sn ap an lop lon ifp ifn iref vbmt vbst code3 code2 code1 code0 vdd vss  mix_core
-xinput  rfp rfn lop lon gp gn sp sn vbmt vbst vdd vss                                 mix_input
-xload   ap an ifp ifn vss                                                              mix_load
+xcore   gp gn sp sn ap an dp dn lop lon ifp ifn iref vbmt vbst code3 code2 code1 code0 vdd vss  mix_core
+xinput  rfp rfn lop lon gp gn sp sn vbmt vbst vdd vss                                       mix_input
+xload   ap an dp dn vss                                                                      mix_load
 xdecap  vdd vss                                                                        supply_decap  $ the amplifier's decap, where node A's even-order current returns
 
 * ============================================================================
@@ -27,6 +27,8 @@ cwgp    gp    vss   30f    $ 150 um from the coupling capacitor to the MT2 array
 cwgn    gn    vss   30f    $ 150 um
 cwap    ap    vss   60f    $ node A, cascode drain to the coil pad and the quad
 cwan    an    vss   60f    $ node A
+cwdp    dp    vss   20f    $ quad drain to its return capacitor
+cwdn    dn    vss   20f    $ quad drain
 cwifp   ifp   vss   40f    $ IF route to its pad
 cwifn   ifn   vss   40f    $ IF route
 cwvdd   vdd   vss   60f    $ supply ring around the core and the decap

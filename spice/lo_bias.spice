@@ -20,17 +20,17 @@ xrgn   biasn  gln    vss    sky130_fd_pr__res_high_po w=0.35 l=4.75    $ 5 kohm
 
 * switch gate bias, lop side
 * The quad's sources follow the lower gate, so at each LO peak they fall by
-* the LO swing. At 0.35 of vdd the switch that is on stays out of triode with
-* the IF near 0.6 V, and the tails keep 0.3 V at 1.62 V. At a fifth of vdd
-* the switches went into triode at every peak and the conversion gain fell
-* by 3 dB.
-xrup   vdd    biasp  vss    sky130_fd_pr__res_high_po w=0.35 l=58      $ 58 kohm, 20 uA a side, so the gates settle within 0.5 us of start-up
-xrdp   biasp  vss    vss    sky130_fd_pr__res_high_po w=0.35 l=31.5    $ 32 kohm, 0.35 of vdd
+* the LO swing. The IF stage holds the drains near 0.45 V, so at 0.3 of vdd
+* the switch that is on stays out of triode at the LO peak and the tails
+* keep their saturation at ss, -40 C and 1.62 V, where 0.35 of vdd left them
+* 94 mV and 19 % short of their reference.
+xrup   vdd    biasp  vss    sky130_fd_pr__res_high_po w=0.35 l=126     $ 126 kohm, 10 uA a side, the gates settle within 0.5 us of start-up
+xrdp   biasp  vss    vss    sky130_fd_pr__res_high_po w=0.35 l=54      $ 54 kohm, 0.3 of vdd
 xcbp   biasp  vss    sky130_fd_pr__cap_mim_m3_1   w=32   l=32          $ 2 pF
 
 * switch gate bias, lon side
-xrun   vdd    biasn  vss    sky130_fd_pr__res_high_po w=0.35 l=58      $ 58 kohm
-xrdn   biasn  vss    vss    sky130_fd_pr__res_high_po w=0.35 l=31.5    $ 32 kohm, 0.35 of vdd
+xrun   vdd    biasn  vss    sky130_fd_pr__res_high_po w=0.35 l=126     $ 126 kohm
+xrdn   biasn  vss    vss    sky130_fd_pr__res_high_po w=0.35 l=54      $ 54 kohm, 0.3 of vdd
 xcbn   biasn  vss    sky130_fd_pr__cap_mim_m3_1   w=32   l=32          $ 2 pF
 
 .ends lo_bias

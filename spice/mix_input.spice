@@ -24,15 +24,15 @@ xrtp    rfp   vss    sky130_fd_pr__res_generic_po w=8     l=4.1          $ 25 oh
 xrtn    rfn   vss    sky130_fd_pr__res_generic_po w=8     l=4.1          $ 25 ohm
 
 * RF coupling
-xcrp    rfp   gp     sky130_fd_pr__cap_mim_m3_1   w=50    l=50           $ 5 pF, 35 ohm against about 0.6 pF of MT2 and ST2
+xcrp    rfp   gp     sky130_fd_pr__cap_mim_m3_1   w=50    l=50           $ 5 pF, 35 ohm against about 0.16 pF of MT2 and ST2
 xcrn    rfn   gn     sky130_fd_pr__cap_mim_m3_1   w=50    l=50           $ 5 pF
 
 * ST2 coupling
-xccp    sp    gp     sky130_fd_pr__cap_mim_m3_1   w=39.9  l=39.9         $ 3.2 pF against 0.21 pF of ST2, k near 0.94
-xccn    sn    gn     sky130_fd_pr__cap_mim_m3_1   w=39.9  l=39.9         $ 3.2 pF
+xccp    sp    gp     sky130_fd_pr__cap_mim_m3_1   w=8.25  l=8.25         $ 0.14 pF against five ST2 units and the 19 kohm feed, k of 0.64 at 915 MHz puts the null at code 8
+xccn    sn    gn     sky130_fd_pr__cap_mim_m3_1   w=8.25  l=8.25         $ 0.14 pF
 
 * gate feeds
-xrmp    vbmt  gp     vss    sky130_fd_pr__res_high_po w=0.35 l=2.4       $ 2.5 kohm, charges the 9 pF gate node within 0.2 us of start-up
+xrmp    vbmt  gp     vss    sky130_fd_pr__res_high_po w=0.35 l=2.4       $ 2.5 kohm, charges the gate node within 0.2 us of start-up
 xrmn    vbmt  gn     vss    sky130_fd_pr__res_high_po w=0.35 l=2.4       $ 2.5 kohm
 xrap    vbst  sp     vss    sky130_fd_pr__res_high_po w=0.35 l=18        $ 19 kohm, as the amplifier's ST feed
 xran    vbst  sn     vss    sky130_fd_pr__res_high_po w=0.35 l=18        $ 19 kohm
