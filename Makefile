@@ -6,12 +6,12 @@ PYTHON_EXE ?= python3
 SIGNOFF    ?= signoff
 CONFIG     := signoff/gavlna.toml
 CORNERS    := tt ss_cold ss_hot ff_cold
-BENCHES    := ac noise stability transient turnon twotone mgtr loopgain compression \
+BENCHES    := ac noise stability transient turnon twotone mgtr replica loopgain compression \
               mixer_transient mixer_twotone mixer_ac mixer_noise mixer_loopgain mixer_if_loops \
               mixer_stress frontend frontend_noise
 JOBS       ?= $(shell nproc)
 CROSSED    := ff_hot_low,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc
-SHORT      := ac stability transient mgtr loopgain mixer_ac mixer_loopgain mixer_if_loops mixer_transient
+SHORT      := ac stability transient replica loopgain mixer_ac mixer_loopgain mixer_if_loops mixer_transient
 CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 POWERS     := -35,-32.5,-30,-27.5,-25,-22.5,-20
 PDK_ROOT   ?= /opt/pdk
@@ -79,7 +79,7 @@ crossings: build/gds/lna_core.gds
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/crossings/crossings.toml $(SHORT) --corner $(CROSSED) --samples 0 -j $(JOBS) \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; \
-	    grep -E '^(ac|stability|transient|mgtr|loopgain|mixer_ac|mixer_loopgain|mixer_if_loops|mixer_transient) ' \
+	    grep -E '^(ac|stability|transient|replica|loopgain|mixer_ac|mixer_loopgain|mixer_if_loops|mixer_transient) ' \
 	        build/crossings.log; \
 	    $(PYTHON) tools/sim_table.py signoff/crossings/crossings.toml build/crossings/spec/values.csv; \
 	    exit $$status

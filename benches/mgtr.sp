@@ -3,9 +3,9 @@
 * mgtr.sp   IIP3 gain of the secondary over code 0
 * ----------------------------------------------------------------------------
 * Run by gavlna/mgtr.py, which puts the models and the simulated cells
-* ahead of this text. It reads the ST and SR currents from an operating
-* point of the same circuit in a deck of their own, so that the two-tone
-* runs start as they would alone.
+* ahead of this text, and by bench mismatch in each sample. Bench replica
+* reads the ST and SR currents from an operating point of the same circuit
+* in a run of its own.
 .include ../spice/coil.spice
 .include ../spice/gavlna.spice
 .include board.spice

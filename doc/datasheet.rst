@@ -411,7 +411,8 @@ tt (scratch run) for four times the core's area, and is not built.
      - -15.3
      - -14.5
 
-The replica SR sets the ST current. Bench ``mgtr`` prints the ST current
+The replica SR sets the ST current. Bench ``replica`` (``mgtr`` until
+2026-12-24, with the same operating point) prints the ST current
 over 36 times the SR current (project row ``st_ratio``, 0.8 to 1.25): it is
 0.92 at tt with the ST drain at 0.725 V and the SR drain at 0.689 V, 0.88
 at ss_cold and 0.92 at ss_hot, ss_hot_low_rc and ff_cold (``signoff sim``
@@ -641,7 +642,7 @@ figures are estimates from .noise with the quad held in one state.
      - Limit
    * - Conversion gain
      - -40 dBm at 915 MHz, IF over the available RF voltage
-     - 9.32 dB (10.97 dB at tt)
+     - 9.30 dB (10.97 dB at tt)
      - 6 dB or more
    * - Supply power
      - LO on, bias included, tt
@@ -649,19 +650,19 @@ figures are estimates from .noise with the quad held in one state.
      - 7.2 mW or less
    * - IF common mode
      - LO on
-     - 0.556 to 0.655 V
+     - 0.555 to 0.654 V
      - 0.5 to 0.8 V
    * - IF pins idle
      - LO off, after start-up
-     - 0.022 mV peak to peak
+     - 0.021 mV peak to peak
      - 1 mV or less
    * - IIP3 at the RF source
      - 910 and 920 MHz, -12.5 dBm per tone
-     - 14.60 dBm (18.42 dBm at tt)
+     - 14.52 dBm (18.35 dBm at tt)
      - +5 dBm or more
    * - IIP3 over code 0
      - same, tt
-     - 5.20 dB
+     - 5.14 dB
      - 5 dB or more
    * - S11 through the balun
      - 902 to 928 MHz
@@ -681,25 +682,26 @@ figures are estimates from .noise with the quad held in one state.
      - 14 dB or less
    * - IF stage loops, phase margin
      - differential, output common mode, drain trim
-     - 62.3, 63.0 and 85.4 degrees
+     - 62.4, 62.9 and 85.4 degrees
      - 60 degrees or more
    * - Largest voltage across a 1.8 V device
      - +5 dBm through the balun, LO on
-     - 1.981 V at ff_cold, unmet (1.80 V at tt)
+     - 1.980 V at ff_cold (1.80 V at tt)
      - 1.98 V or less
 
 The maximum RF input is +5 dBm at the mixer's source, which is what the
 amplifier gives at its 0 dBm maximum. There every device of the core stays
-below the supply. The largest 1.8 V voltage is the supply across its
-decoupling, and at ff_cold, where the supply is 1.98 V, the bond wire rings
-1 mV above it when the tone and the LO step on. The drains rise to 1.3 to
+below the supply. The mixer's inner rail sits one ohm of metal behind the
+vdd pin, 4 mV below it, so the bond wire's ring at the onset of a blocker
+stays under the rating. The largest 1.8 V voltage at ff_cold is a code
+input at the 1.98 V supply. The drains rise to 1.3 to
 1.7 V for about 250 ns after the supply ramp and settle within 600 ns,
 so the IF is ready 1 us after the supply. An LO 3 dB low costs 1.85 dB of
-conversion gain at ss_hot_low_rc (7.47 dB).
+conversion gain at ss_hot_low_rc (7.47 dB, run before the supply filter).
 
 The cascade at tt, with each block at its own iref and code 8, gives
-22.55 dB of conversion gain and 3.40 dBm of IIP3 at the amplifier's input,
+22.54 dB of conversion gain and 3.39 dBm of IIP3 at the amplifier's input,
 against 20 dB and -6 dBm. Its SSB noise estimate, with the 825 MHz band
-taken through the amplifier and the board filter, is 18.28 dB against 6 dB.
+taken through the amplifier and the board filter, is 18.29 dB against 6 dB.
 The mixer's design and its failures are in the design notes, sections 18,
 26 and 27.

@@ -1197,10 +1197,15 @@ twice, once in bench ``mgtr`` for rows ``mismatch_iip3`` and
 ``mismatch_improvement`` and once in bench ``mismatch`` beside the model.
 Bench ``mismatch`` now runs the two-tone transients of ``mgtr.sp`` (default
 code and code 0) in each sample and prints the transistor figures of both
-rows beside the model's, and the two rows read it. Bench ``mgtr`` keeps its
-rows at the corners (``mgtr_improvement`` at tt, ``st_ratio`` at every
-corner) and no longer runs in the samples, so the ST to SR ratio is no
-longer printed sample by sample. Two samples take 2 min 23 s on two cores
+rows beside the model's, and the two rows read it. Bench ``mgtr`` keeps
+its two-tone runs for ``mgtr_improvement`` at tt, and the ST to SR ratio
+of ``st_ratio`` comes from an operating point in bench ``replica`` at
+every corner, so neither runs in the samples and the ratio is no longer
+printed sample by sample. The planted fault ``mt_feed_to_vss`` is now held
+to row ``model_iip3``, whose model runs once a corner. On row
+``mismatch_yield`` its 20 samples ran two at a time and took 8 of the
+faults check's minutes, and the whole of ``.ci/run`` took 37 min 48 s in a
+run that shared the machine with other simulations. Two samples take 2 min 23 s on two cores
 (``signoff sim`` of bench ``mismatch``, 2026-12-24), against three
 two-tone transients and two operating points a sample before.
 
@@ -1249,23 +1254,23 @@ The figures of the whole mixer at -12.5 dBm per tone are listed below
      - ff_cold
      - ss_hot_low_rc
    * - IIP3, worse side (dBm)
-     - 18.42
+     - 18.35
      - 15.07
-     - 14.60
+     - 14.52
      - 17.36
-     - 17.29
+     - 17.25
    * - IIP3 over code 0 (dB)
-     - 5.20
+     - 5.14
      - 4.23
-     - 3.40
-     - 2.74
-     - 3.32
+     - 3.34
+     - 2.75
+     - 3.30
    * - Conversion gain, transient (dB)
      - 10.97
-     - 10.97
-     - 10.36
+     - 10.96
+     - 10.34
      - 10.99
-     - 9.32
+     - 9.30
    * - Peak RF current of a half over tail DC
      - 0.44
      - 0.46
@@ -1274,31 +1279,33 @@ The figures of the whole mixer at -12.5 dBm per tone are listed below
      - 0.42
    * - Drain swing, peak (mV)
      - 36.3
-     - 34.8
-     - 37.4
+     - 34.7
+     - 37.3
      - 36.5
      - 33.9
    * - Differential loop phase margin (deg)
      - 68.2
      - 62.5
-     - 74.2
-     - 66.5
-     - 62.3
-   * - Output common-mode loop (deg)
-     - 75.4
-     - 72.8
-     - 76.5
      - 74.4
-     - 63.0
+     - 66.5
+     - 62.4
+   * - Output common-mode loop (deg)
+     - 75.3
+     - 72.7
+     - 76.4
+     - 74.3
+     - 62.9
    * - Drain loop (deg)
-     - 87.5
+     - 87.6
      - 86.9
      - 90.4
      - 85.4
-     - 90.4
+     - 90.5
 
-The conversion gain spans 9.32 to 10.99 dB, 1.7 dB, against 7.26 to
+The conversion gain spans 9.30 to 10.99 dB, 1.7 dB, against 7.26 to
 13.11 dB in the first cut. The supply power is 7.11 mW at tt with the LO on.
+These figures include the supply filter described below; before it the
+improvement at tt was 5.20 dB.
 
 Failures on the way
 -------------------
@@ -1336,7 +1343,8 @@ followed on ``mixer_improvement`` in bench ``mixer_twotone`` at tt.
      - 4.74
      - 10.98
    * - 5. Miller capacitor 0.12 pF, 3.96 kohm zero resistor, 6 output
-       units a side, output reference at 4/11 of vdd (kept)
+       units a side, output reference at 4/11 of vdd (kept, before the
+       supply filter)
      - 18.42
      - 13.22
      - 5.20
@@ -1383,16 +1391,20 @@ resistor, and the stage's feedback turns it into IF voltage as it does the
 signal. ``mixer_nf`` and ``frontend_nf`` stay in ``signoff/pending``.
 
 At +5 dBm through the balun with the LO on, the largest voltage across any
-1.8 V device is the supply across the supply decoupling and the other
+1.8 V device was the supply across the supply decoupling and the other
 rail-to-rail devices: 1.80 V at tt and 1.981 V at ff_cold, where the supply
-is 1.98 V and the 1 nH bond wire rings 1 mV above it when the tone and the
-LO step on. From 10 to 40 ns the peak is 1.98001 V, and 1.97998 V after
-that. The core's own
-devices stay below the supply. Envelopes ramped over 20 ns were tried to
-take the ring out and stopped on the ESD diodes' internal nodes at every
-corner, with and without Gear's method. ``mixer_stress`` stands in
-``signoff/pending`` at ff_cold. The thick-oxide cascode sees 2.29 V and the
-ESD diodes 2.27 V there, against their 5.5 V ratings.
+is 1.98 V and the 1 nH bond wire rang 1 mV above it when the tone and the
+LO stepped on. From 10 to 40 ns the peak was 1.98001 V, and 1.97998 V after
+that. The core's own devices stay below the supply. Envelopes ramped over
+20 ns were tried to take the ring out and stopped on the ESD diodes'
+internal nodes at every corner, with and without Gear's method. The fix is
+one ohm of metal 1 in gavmix between the vdd pin and the mixer's inner
+rail, ahead of the decoupling. It drops 4 mV at the mixer's current and
+keeps the inner rail below 1.977 V at ff_cold. The largest 1.8 V voltage is
+then 1.980 V, a code input of bias_aux whose gate sits at the code pin,
+driven from the 1.98 V board supply, against its source on vss. The
+thick-oxide cascode sees 2.29 V and the ESD diodes 2.27 V there, against
+their 5.5 V ratings.
 
 The drains rise to 1.32 to 1.74 V for about 250 ns after the supply ramp,
 while the tails run ahead of the trim of the sinks and the input pair is
@@ -1403,7 +1415,9 @@ modes in the idle window at every corner, and the IF pins are quiet to
 27 Mixer code, low LO, step-up and crossings
 ============================================
 
-The default code was chosen again at -12.5 dBm per tone. The whole mixer
+The runs of this section were made before the supply filter of section 26,
+which moved the mixer's IIP3 and improvement by 0.1 dB or less and its
+conversion gain by 0.02 dB or less at the five corners. The default code was chosen again at -12.5 dBm per tone. The whole mixer
 at tt gives 17.82, 18.19, 18.42, 18.64 and 18.72 dBm at codes 6 to 10, each
 against 13.22 dBm at code 0 (``signoff sim`` of bench ``mixer_twotone``
 with ``--at mix_code``, 2026-12-24). It still rises past code 8 because

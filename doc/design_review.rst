@@ -74,8 +74,11 @@ each failing case, its severity, the fix and the test or run that covers it.
        copy first (design notes, section 13). A code-leg slip moved the model
        only from 12.0 to 8.7 dBm, and the MT gate feed on vss moved it to
        -22.2 dBm with the 1.8 V cascode and to -22.1 dBm with the thick one.
-     - Fault ``mt_feed_to_vss`` on row ``mismatch_yield``, caught in the
-       ``faults`` check (signoff run 2026-12-23)
+     - Fault ``mt_feed_to_vss``, caught in the ``faults`` check on row
+       ``mismatch_yield`` (signoff run 2026-12-23) and since on row
+       ``model_iip3``, which reads the same model at every corner in one
+       run each (-22.25 dBm at ff_cold, ``signoff sim`` of bench ``model``
+       on a patched copy, 2026-12-24)
    * - R8
      - Start-up never exercised, code leg headroom, SR mismatch, the
        temperature law of weak-inversion a3, and MC drain to bulk at ff_cold.
@@ -244,7 +247,8 @@ with the check that catches each.
        model's IIP3 falls from 7.9 to -22.1 dBm.
      - planted
      - None, a deliberate test bug applied to a copy.
-     - ``faults`` check, row ``mismatch_yield`` (signoff run 2026-12-23)
+     - ``faults`` check, row ``model_iip3`` (row ``mismatch_yield`` in the
+       signoff run of 2026-12-23)
    * - F2
      - Planted: Ls entered as 0.26 nH (``tests/faults/ls_decade_low.patch``).
        On a patched copy at tt S11 moves from -10.5 to -2.7 dB.
@@ -360,8 +364,8 @@ wrong.
        the ST drain at tt and the ratio is 0.92; the improvement at tt went
        from 6.64 to 6.52 dB, and IIP3 still peaks at code 6 (design notes,
        section 20).
-     - Bench ``mgtr`` prints ``st_ratio`` with both drain voltages at every
-       corner; ``signoff run signoff/lna_core.toml`` (DRC, LVS)
+     - Bench ``replica`` (bench ``mgtr`` before 2026-12-24) prints
+       ``st_ratio`` with both drain voltages at every corner; ``signoff run signoff/lna_core.toml`` (DRC, LVS)
    * - W7
      - Board vdd to rfout was -13.7 dB at 915 MHz in AC at tt, through Ld.
      - minor
@@ -509,7 +513,7 @@ the schematic with estimated wire loads.
      - serious
      - MT2 is biased from block ``mix_bias``, a constant-gm cell whose
        resistor is the IF stage's feedback poly. The gain spans 9.30 to
-       11.01 dB over the five corners.
+       10.99 dB over the five corners.
      - Bench ``mixer_transient``, rows ``mixer_function`` and
        ``mixer_function_tt``; the low-LO run at ss_hot_low_rc in the design
        notes
@@ -585,5 +589,6 @@ to Z5 set the order of the work.
      - The scratch run with an ideal linear transconductor gave 15.9 dBm
        with the first ``mix_if`` and 18.9 dBm after it was retuned, short of
        24 dBm. The stage's loop gain at 60 MHz was then raised in the whole
-       mixer until the improvement reached 5.20 dB at tt.
+       mixer until the improvement reached 5.20 dB at tt (5.14 dB with
+       the supply filter of the final design).
      - Design notes, section 26; row ``mixer_improvement``

@@ -91,17 +91,28 @@ def decks(header, netlist):
 
 def main(argv=None):
     from gavlna.post import mgtr_figures, say
+    argv = sys.argv[1:] if argv is None else argv
+    replica = argv[:1] == ["replica"]
     try:
+        if argv and not replica:
+            raise BenchError(f"unknown mode {argv[0]!r}; give replica or nothing")
         header, netlist, folder = signoff_paths()
         circuit, control = decks(header, netlist)
-        run_ngspice(folder, "mgtr_listing.sp", circuit + ".control\nop\nlisting e > mgtr_listing.txt\n.endc\n.end\n")
-        replica = replica_devices(mosfets(os.path.join(folder, "mgtr_listing.txt")))
-        printed = run_ngspice(folder, "mgtr_replica.sp",
-                              circuit + ".control\nop\n" + control_lines(*replica) + ".endc\n.end\n")
-        for name in ("st_ratio", "st_id_ua", "sr_id_ua", "st_drain_v", "sr_drain_v"):
-            if name not in printed:
-                raise BenchError(f"mgtr_replica.sp printed no {name}")
-            say(name, printed[name])
+
+        # ST to SR ratio from an operating point, every corner
+        if replica:
+            run_ngspice(folder, "mgtr_listing.sp",
+                        circuit + ".control\nop\nlisting e > mgtr_listing.txt\n.endc\n.end\n")
+            found = replica_devices(mosfets(os.path.join(folder, "mgtr_listing.txt")))
+            printed = run_ngspice(folder, "mgtr_replica.sp",
+                                  circuit + ".control\nop\n" + control_lines(*found) + ".endc\n.end\n")
+            for name in ("st_ratio", "st_id_ua", "sr_id_ua", "st_drain_v", "sr_drain_v"):
+                if name not in printed:
+                    raise BenchError(f"mgtr_replica.sp printed no {name}")
+                say(name, printed[name])
+            return 0
+
+        # two-tone improvement over code 0
         run_ngspice(folder, "mgtr.sp", circuit + ".control\n" + control)
         mgtr_figures(folder)
     except (OSError, BenchError, LoopError, ModelError, WaveformError, ValueError) as error:

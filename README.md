@@ -1,6 +1,6 @@
 # gavlna
 
-gavlna is the front end of a 902 to 928 MHz ISM receiver on SKY130: a cascode low-noise amplifier (gavlna) and the MGTR Gilbert mixer with a tuned load that follows it (gavmix), each with its own bias reference and code pins. The amplifier is signed off on its drawn and extracted core. The mixer is in its second cut on transistors, a schematic with estimated wire loads, in which the MGTR sets its IIP3 at tt. It meets its function, linearity, loop and quiet rows at every corner and still misses its noise estimate, and its stress row at ff_cold by 1 mV (section 3).
+gavlna is the front end of a 902 to 928 MHz ISM receiver on SKY130: a cascode low-noise amplifier (gavlna) and the MGTR Gilbert mixer with a tuned load that follows it (gavmix), each with its own bias reference and code pins. The amplifier is signed off on its drawn and extracted core. The mixer is in its second cut on transistors, a schematic with estimated wire loads, in which the MGTR sets its IIP3 at tt. It meets its function, linearity, loop, quiet and stress rows at every corner and still misses its noise estimate (section 3).
 
 The amplifier's input stage is a multiple gated transistor (MGTR) pair. A main nfet_01v8 (MT) in moderate inversion and a secondary nfet_01v8 (ST) in weak inversion share the input, and the positive gm3 of ST cancels the negative gm3 of MT (Kim, Kim and Lee, "Highly Linear Receiver Front-End Adopting MOSFET Transconductance Linearization by Multiple Gated Transistors", Section II). A common-gate cascode returns the drain current to a tapped parallel LC load. The circuit is hand-written SPICE, simulated in ngspice 45 with the kit's combined models.
 
@@ -99,7 +99,7 @@ The figures below come from `signoff run signoff/gavlna.toml` on 2026-12-23, at 
 | ESD diodes, same (V) | 5.5 or less | 1.53 | 1.48 | 1.45 | 1.79 | 1.44 |
 | Recovery after the 0 dBm step, at -30 dBm (us) | 1 or less | 0.47 | 0.45 | 0.44 | 0.41 | 0.40 |
 | SR loop phase margin, lowest of codes 1, 8, 15 (deg) | 60 or more | 78.1 | 81.5 | 79.1 | 77.2 | 78.2 |
-| ST current over 36 times SR (bench mgtr, signoff sim) | 0.8 to 1.25 | 0.92 | 0.88 | 0.92 | 0.92 | 0.92 |
+| ST current over 36 times SR (bench mgtr, signoff sim; now bench replica) | 0.8 to 1.25 | 0.92 | 0.88 | 0.92 | 0.92 | 0.92 |
 | Model IIP3, from the corner's own sweeps (dBm) | -6 or more | 7.63 | 6.62 | 7.22 | 4.08 | 7.18 |
 | Model IIP3 less transistor IIP3, magnitude (dB) | 3 or less, tt | 0.22 | | | | |
 
@@ -111,24 +111,24 @@ The mixer's figures are in the next table. They come from `signoff sim` of the m
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_low_rc |
 |---|---|---|---|---|---|---|
-| Conversion gain after start-up, -40 dBm at 915 MHz (dB) | 6 or more | 10.97 | 10.97 | 10.36 | 10.99 | 9.32 |
+| Conversion gain after start-up, -40 dBm at 915 MHz (dB) | 6 or more | 10.97 | 10.96 | 10.34 | 10.99 | 9.30 |
 | Supply power, LO on, bias included (mW) | 7.2 or less, tt | 7.11 | | | | |
-| IF common mode, LO on (V) | 0.5 to 0.8 | 0.600 | 0.655 | 0.556 | 0.649 | 0.565 |
-| IF pins peak to peak when idle (mV) | 1 or less | 0.0018 | 0.0133 | 0.0219 | 0.0001 | 0.0006 |
-| LO at the RF source (dBm) | -50 or less | -153 | -203 | -137 | -133 | -149 |
-| IIP3 at the RF source, 910 and 920 MHz at -12.5 dBm per tone (dBm) | 5 or more | 18.42 | 15.07 | 14.60 | 17.36 | 17.29 |
-| IIP3 over code 0, same level (dB) | 5 or more, tt | 5.20 | | | | |
+| IF common mode, LO on (V) | 0.5 to 0.8 | 0.599 | 0.654 | 0.555 | 0.648 | 0.563 |
+| IF pins peak to peak when idle (mV) | 1 or less | 0.0017 | 0.0128 | 0.0208 | 0.0001 | 0.0006 |
+| LO at the RF source (dBm) | -50 or less | -153 | -207 | -137 | -133 | -149 |
+| IIP3 at the RF source, 910 and 920 MHz at -12.5 dBm per tone (dBm) | 5 or more | 18.35 | 15.07 | 14.52 | 17.36 | 17.25 |
+| IIP3 over code 0, same level (dB) | 5 or more, tt | 5.14 | | | | |
 | Worst S11 through the balun, 902 to 928 MHz (dB) | -10 or less | -41.3 | -27.2 | -20.4 | -20.7 | -28.3 |
 | SSB NF estimate, image band doubled (dB) | 14 or less | 29.8, unmet | 29.8, unmet | 31.4, unmet | 28.4, unmet | 30.8, unmet |
 | SR loop phase margin, lowest of codes 1, 8, 15 (deg) | 60 or more | 83.6 | 81.4 | 81.4 | 85.5 | 82.3 |
-| IF stage differential loop phase margin (deg) | 60 or more | 68.2 | 62.5 | 74.2 | 66.5 | 62.3 |
-| IF stage output common-mode loop phase margin (deg) | 60 or more | 75.4 | 72.8 | 76.5 | 74.4 | 63.0 |
-| Drain loop phase margin (deg) | 60 or more | 87.5 | 86.9 | 90.4 | 85.4 | 90.4 |
-| Largest voltage across a 1.8 V device, +5 dBm, LO on (V) | 1.98 or less | 1.80 | 1.62 | 1.62 | 1.981, unmet | 1.62 |
+| IF stage differential loop phase margin (deg) | 60 or more | 68.2 | 62.5 | 74.4 | 66.5 | 62.4 |
+| IF stage output common-mode loop phase margin (deg) | 60 or more | 75.3 | 72.7 | 76.4 | 74.3 | 62.9 |
+| Drain loop phase margin (deg) | 60 or more | 87.6 | 86.9 | 90.4 | 85.4 | 90.5 |
+| Largest voltage across a 1.8 V device, +5 dBm, LO on (V) | 1.98 or less | 1.80 | 1.62 | 1.62 | 1.98 | 1.62 |
 | Peak RF current of a half over its tail DC, -12.5 dBm per tone | printed | 0.44 | 0.46 | 0.41 | 0.47 | 0.42 |
-| Quad drain swing, -12.5 dBm per tone (mV peak) | printed | 36.3 | 34.8 | 37.4 | 36.5 | 33.9 |
+| Quad drain swing, -12.5 dBm per tone (mV peak) | printed | 36.3 | 34.7 | 37.3 | 36.5 | 33.9 |
 
-The conversion gain spreads 1.7 dB over the corners (9.32 to 10.99 dB), against 5.9 dB in the first cut, because MT2 is biased from a constant-gm cell whose resistor is the feedback poly. The transconductor alone, with node A held (bench `mixer_gm`, `make transconductor`, schematic), peaks at the default code 8 at tt, 30.56 dBm against 14.04 dBm at code 0; at ss_cold it peaks at code 9, 0.16 dB above code 8. At -25 dBm per tone the mixer's IIP3 at tt is 15.82 dBm. The peak RF current of a half is 0.44 of its tail at tt, over the plan's 0.4, because ST2 adds about a quarter to it and the power leaves no room for larger tails. At +5 dBm through the balun every core device stays below the supply, and the largest 1.8 V voltage is the supply across its decoupling; at ff_cold the supply is 1.98 V and the bond wire rings 1 mV above it as the tone and LO step on (doc/design_notes.rst, section 26). The thick-oxide cascode sees 2.29 V and the ESD diodes 2.27 V at ff_cold, against 5.5 V. The LO ports' worst reflection from 857 to 883 MHz is -21.7 dB at tt and -17.4 dB at ss_hot. With the LO 3 dB low at ss_hot_low_rc the conversion gain is 7.47 dB. A 2:1 step-up ahead of 100 ohm a pin brought the noise estimate to 23.9 dB at tt but doubled the RF current into the quad, and the 25 ohm input is kept (doc/design_notes.rst, section 27).
+The conversion gain spreads 1.7 dB over the corners (9.30 to 10.99 dB), against 5.9 dB in the first cut, because MT2 is biased from a constant-gm cell whose resistor is the feedback poly. The transconductor alone, with node A held (bench `mixer_gm`, `make transconductor`, schematic), peaks at the default code 8 at tt, 30.56 dBm against 14.04 dBm at code 0; at ss_cold it peaks at code 9, 0.16 dB above code 8. At -25 dBm per tone the mixer's IIP3 at tt is 16.10 dBm. The peak RF current of a half is 0.44 of its tail at tt, over the plan's 0.4, because ST2 adds about a quarter to it and the power leaves no room for larger tails. At +5 dBm through the balun every core device stays below the supply. One ohm of metal ahead of the mixer's decoupling keeps the inner rail 4 mV below the pin, so the bond wire's ring as the tone and LO step on stays under the 1.98 V rating at ff_cold, where the largest 1.8 V voltage is now a code input of bias_aux at the 1.98 V supply (doc/design_notes.rst, section 26). The thick-oxide cascode sees 2.29 V and the ESD diodes 2.27 V at ff_cold, against 5.5 V. The LO ports' worst reflection from 857 to 883 MHz is -21.7 dB at tt and -17.4 dB at ss_hot. With the LO 3 dB low at ss_hot_low_rc the conversion gain is 7.47 dB. A 2:1 step-up ahead of 100 ohm a pin brought the noise estimate to 23.9 dB at tt but doubled the RF current into the quad, and the 25 ohm input is kept (doc/design_notes.rst, section 27).
 
 The mixer's short benches at the three crossings outside the sign-off set are in signoff/crossings/record.md. The mixer works at each, but at ff, 1.62 V and 85 C its IF common mode falls to 0.389 V, and at ss with low R and C and -40 C two of the IF stage's loops keep 57 degrees; both stand in `signoff/pending`.
 
@@ -136,9 +136,9 @@ The cascade at tt, two tones at 910 and 920 MHz at -25 dBm per tone into the amp
 
 | Figure | Limit | tt |
 |---|---|---|
-| Conversion gain, IF over the available voltage at the amplifier's input (dB) | 20 or more | 22.55 |
-| IIP3 at the amplifier's input, worse IM3 side (dBm) | -6 or more | 3.40 |
-| SSB NF estimate, 825 MHz image band through the filter (dB) | 6 or less | 18.28, unmet |
+| Conversion gain, IF over the available voltage at the amplifier's input (dB) | 20 or more | 22.54 |
+| IIP3 at the amplifier's input, worse IM3 side (dBm) | -6 or more | 3.39 |
+| SSB NF estimate, 825 MHz image band through the filter (dB) | 6 or less | 18.29, unmet |
 
 In `--schematic` runs of a bench that holds both blocks (bench `frontend`), signoff writes bias_main and bias_aux twice, once inside lna_core's schematic and once as cells of their own, and ngspice ignores the second, identical copy with a warning. With the drawn core, as in `signoff run`, each is defined once.
 
@@ -160,9 +160,9 @@ The S-parameters at the four corners, the compression curves and the two-tone sp
 
 The Volterra model (`gavlna/model.py`) is built at each corner from sweeps of the pair about its bias on grids of gate, cascode node and common source, a sweep of MC, the gate capacitance of MT and ST, and the linear transfers of the amplifier on the tone grid, all from one deck on the same netlist. Against the two-tone transient it is 0.22 dB off at tt (limit 3 dB), and 0.06 to 1.57 dB off at the other corners, the most at ff_cold (benches model and twotone of the signoff run, 2026-12-23).
 
-The faults check of `signoff run` catches the three planted circuit faults: the MT gate feed on vss, which fails mismatch_yield, Ls entered a decade low, which fails s11, and the start-up bypass left open, which fails turnon. On patched copies at tt (extracted core) the first drops the model's IIP3 from 7.9 to -22.1 dBm and the second moves S11 from -10.5 to -2.7 dB (2026-12-23). With the third the ST gate ends the 2.2 us turn-on phase of bench turnon 7.66 mV from its operating point, and the bench prints the phase's length, 2.2 us, as a lower bound above the 2 us limit (`signoff sim` of bench turnon on the patched copy, 2026-12-24).
+The faults check of `signoff run` catches the three planted circuit faults: the MT gate feed on vss, which fails model_iip3 (the model's IIP3 at every corner; mismatch_yield fails as well, but its 20 samples took 8 minutes of the check), Ls entered a decade low, which fails s11, and the start-up bypass left open, which fails turnon. On patched copies at tt (extracted core) the first drops the model's IIP3 from 7.9 to -22.1 dBm and the second moves S11 from -10.5 to -2.7 dB (2026-12-23). With the third the ST gate ends the 2.2 us turn-on phase of bench turnon 7.66 mV from its operating point, and the bench prints the phase's length, 2.2 us, as a lower bound above the 2 us limit (`signoff sim` of bench turnon on the patched copy, 2026-12-24).
 
-`signoff/pending` holds the project row nf_margin, unmet after three recorded attempts (best 4.31 dB at ss_hot against 4.0 dB; the specification's 4.5 dB is met), the mixer's noise estimate and the cascade's with their figures, mixer_stress at ff_cold, the two crossing cases of the mixer, and the mixer's core and its layout fault, which are not drawn yet. Every row of the specification is met, the mixer's locked function rows on its schematic at every corner, so `signoff run` on gavlna.toml ends SIGNOFF OPEN, with every open item in that list; lna_core.toml ends SIGNOFF PASS. The datasheet is doc/datasheet.rst.
+`signoff/pending` holds the project row nf_margin, unmet after three recorded attempts (best 4.31 dB at ss_hot against 4.0 dB; the specification's 4.5 dB is met), the mixer's noise estimate and the cascade's with their figures, the two crossing cases of the mixer, and the mixer's core and its layout fault, which are not drawn yet. Every row of the specification is met, the mixer's locked function rows on its schematic at every corner, so `signoff run` on gavlna.toml ends SIGNOFF OPEN, with every open item in that list; lna_core.toml ends SIGNOFF PASS. The datasheet is doc/datasheet.rst.
 
 ## 4 Use
 

@@ -1,6 +1,6 @@
 # Crossings record
 
-The mixer's short benches ran once at the crossings of the specification's ranges that the sign-off corners leave out, on the schematic with estimated wire loads (`make crossings`, 2026-12-24). The amplifier's record is in doc/design_notes.rst, section 10. The crossing ss_hot_low_rc is a sign-off corner of signoff/gavlna.toml.
+The mixer's short benches ran once at the crossings of the specification's ranges that the sign-off corners leave out, on the schematic with estimated wire loads (`make crossings`, 2026-12-24, before the one-ohm supply filter in gavmix, which moved the mixer's figures at the five corners by 0.1 dB or less). The amplifier's record is in doc/design_notes.rst, section 10. The crossing ss_hot_low_rc is a sign-off corner of signoff/gavlna.toml.
 
 The crossings are ff_hot_low (ff, 1.62 V, 85 C), ss_cold_low_rc (ss, 1.62 V, -40 C, low R and C) and ff_cold_high_rc (ff, 1.98 V, -40 C, high R and C). Their figures are listed in the next table.
 
