@@ -1353,7 +1353,8 @@ followed on ``mixer_improvement`` in bench ``mixer_twotone`` at tt.
 A lower Rf bought 0.13 dB for 1.15 dB of gain, because the output stage's
 IM3 follows its current, not its swing. The loop gain at 60 MHz, where the
 worse IM3 product falls, is what worked: it rose from 13.5 to 16.9 dB at
-tt. The Miller capacitor was limited by the output common-mode loop at
+tt (differential loop gain at 60 MHz, printed by a scratch copy of bench
+``mixer_if_loops`` on the schematic, before the supply filter). The Miller capacitor was limited by the output common-mode loop at
 ss_hot_low_rc, which fell to 44 degrees until a third of the first-stage
 load was moved from cmfb to fixed units. A class-AB output with AC-coupled
 PMOS sources put too much capacitance on the first stage and left the
@@ -1383,9 +1384,10 @@ and need 0.14 mA more than the 7.2 mW of ``mixer_power`` leaves at
 7.11 mW.
 
 The noise estimate of the second cut is 28.4 to 31.4 dB, against 18.3 to
-22.7 dB for the first cut. At 45 MHz the sinks give 64 % of the IF-side
-noise at tt, the first-stage loads 14 %, the tails 13 % and the input pair
-4 % (shares of the .noise run of bench ``mixer_noise``). A sink of about
+22.7 dB for the first cut. At 45 MHz the sinks and their trim units give 64 % of the
+IF-side noise at tt, the tails 17 %, the first-stage loads 10 % and the
+input pair 4 % (device shares of the 45 MHz .noise run of bench
+``mixer_noise`` in the CI run of the final design, 2026-12-24, schematic). A sink of about
 0.7 mA in 0.45 V of headroom has a noise current near that of a 650 ohm
 resistor, and the stage's feedback turns it into IF voltage as it does the
 signal. ``mixer_nf`` and ``frontend_nf`` stay in ``signoff/pending``.

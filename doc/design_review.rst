@@ -550,7 +550,7 @@ to Z5 set the order of the work.
      - blocker
      - ``mix_if`` was sized first, at ss_hot and 1.62 V, on about 1.44 mA
        at tt with class-A outputs. The differential loop gain is 16.9 dB at
-       60 MHz at tt.
+       60 MHz at tt (scratch copy of bench ``mixer_if_loops``, schematic).
      - Bench ``mixer_if_loops`` at every corner; bench ``mixer_twotone``
        (``drain_swing_mv``)
    * - Z2
