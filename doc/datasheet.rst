@@ -147,6 +147,8 @@ Every figure in this datasheet is taken under the conditions below.
      - 100 uA, ramping with the supply
    * - Secondary-bias code
      - 8 (default), untrimmed
+   * - Ground
+     - vss tied to the board ground with no series inductance
    * - Source and load
      - 50 ohm
    * - Two-tone test
@@ -355,13 +357,13 @@ of 2026-12-23, after a 0 dBm step.
      - 0.83
      - 0.69
      - not settled in 1.2 us
-   * - Code 8 to 0, gain within 0.2 dB and MT gate within 2 mV (us)
+   * - Code 8 to 0 (us)
      - none
-     - 0.37
-     - 0.74
-     - 0.69
-     - 0.66
-     - not settled in 0.7 us
+     - not given
+     - not given
+     - not given
+     - not given
+     - not given
    * - Recovery after 0 dBm, gain within 0.2 dB, MT and ST gates within 2 mV (us)
      - 1 or less
      - 0.47
@@ -370,12 +372,15 @@ of 2026-12-23, after a 0 dBm step.
      - 0.41
      - 0.40
 
-At ss_hot_low_rc the ST gate is 2.5 mV low 1.2 us after code 0 to 8, and
-the gain at code 0 is still 0.26 dB from its final value 0.7 us after
-code 8 to 0, because the MT bypass has little gate drive at 1.62 V and the
-step of the ST gate is carried onto the MT gate by Cc. A code change at
-1.62 V should therefore be followed by 1.5 us or more before the gain is
-relied on. No row holds the code steps, and longer records were not run.
+After a code edge the gain stays low while bias_start's bypass pulse runs,
+and the 0.8 us code-0 phase of bench ``turnon`` ends inside that pulse, so
+no code 8 to 0 time is given.
+
+At ss_hot_low_rc the ST gate is 2.5 mV low 1.2 us after code 0 to 8,
+because the MT bypass has little gate drive at 1.62 V and the step of the
+ST gate is carried onto the MT gate by Cc. A code change at 1.62 V should
+therefore be followed by more than 1.2 us before the gain is relied on. No
+row holds the code steps, and longer records were not run.
 
 The supply rejection, rfout over board vdd through the 1 nH bond wire, is
 printed by bench ``ac`` (``signoff sim``, 2026-12-23, five corners). It is
@@ -528,6 +533,10 @@ every figure in this datasheet.
    * - Reference
      - 100 uA
      - into iref
+
+Every figure assumes vss tied to the board ground with no series
+inductance. Inductance in the ground return, such as a bond wire, takes mu
+below 1 above the band.
 
 The 300 pF damped MOS decap, the tank capacitors, the output DC block and
 the 3 ohm series resistor at rfout are on chip as well.

@@ -268,7 +268,7 @@ with the check that catches each.
 
 The amplifier as signed off was reviewed again on its extracted core, by
 stepped-tone and schematic scratch runs, and a second time after the
-thick-oxide cascode. The table below holds findings W1 to W7 in the same
+thick-oxide cascode. The table below holds findings W1 to W8 in the same
 form. Case D1 is a reading of the first redraw that the runs showed to be
 wrong.
 
@@ -374,6 +374,12 @@ wrong.
        gives -20.3 dB at tt in a scratch run, for eight more MOS units of
        about 4800 um2 each, and is not adopted (design notes, section 22).
      - Bench ``ac`` at every corner; datasheet section 5
+   * - W8
+     - A code 8 to 0 time was read inside the bypass pulse; no document
+       named the ground return that mu needs.
+     - minor
+     - Time withdrawn; ground return stated.
+     - Datasheet sections 4, 5.1 and 7; README section 2
    * - D1
      - A scratch .ac of the ESD diode gives the same impedance with and
        without rs_int, which was read as rs_int doing nothing. Dropping it

@@ -62,7 +62,8 @@ The pins of the amplifier are listed in the next table.
 | rfout | output | AC coupled | RF output into 50 ohm |
 | iref | input | 100 uA into the pin | reference current, on the same supply |
 | code3..code0 | input | static CMOS levels | secondary bias code, 0 turns the secondary off, default 8 |
-| vdd, vss | supply | 1.62 to 1.98 V | supply and ground; the cascode gate is tied to vdd |
+| vdd | supply | 1.62 to 1.98 V | supply; the cascode gate is tied to vdd |
+| vss | ground | 0 V | ground, tied to the board ground with no series inductance |
 
 The pins of the mixer are listed in the next table.
 
