@@ -320,7 +320,7 @@ The two-tone output spectrum at tt, from the ``twotone`` run of the same
 signoff run on the extracted core.
 
 5.1 Settling, blocker recovery and supply rejection
---------------------------------------------------
+---------------------------------------------------
 
 Block ``bias_start`` closes two switches across the gate feeds, iref to the
 MT gate and srgate to the ST gate, for a pulse after the supply ramp
@@ -353,8 +353,8 @@ of 2026-12-23, after a 0 dBm step.
    * - Code 0 to 8, the same (us)
      - none
      - 0.95
-     - 1.02
-     - 0.83
+     - not given
+     - not given
      - 0.69
      - not settled in 1.2 us
    * - Code 8 to 0 (us)
@@ -372,9 +372,18 @@ of 2026-12-23, after a 0 dBm step.
      - 0.41
      - 0.40
 
-After a code edge the gain stays low while bias_start's bypass pulse runs,
-and the 0.8 us code-0 phase of bench ``turnon`` ends inside that pulse, so
-no code 8 to 0 time is given.
+After a code edge the gain is held off its final value while bias_start's
+bypass pulse runs, and the 0.8 us code-0 phase of bench ``turnon`` ends
+inside that pulse at tt, ss_cold and ss_hot, and only 0.15 and 0.06 us after
+it at ff_cold and ss_hot_low_rc, while the gain still recovers, so no code 8
+to 0 time is given. The pulse is retriggered by the return to code 8 at 3.1
+us, and at ss_cold and ss_hot it still runs at the end of the record, 1.2 us
+later. There the gain at the end of the record is 0.33 dB above and 0.47 dB
+below its code-8 value before the steps, so no code 0 to 8 time is given at
+those corners either (``signoff sim`` of a scratch copy of bench ``turnon``
+that also saves the bypass node, 2026-12-24, extracted core; the tt, ff_cold
+and ss_hot_low_rc pulses end within the code 0 to 8 phase, 0.94, 0.68 and
+0.76 us after the return).
 
 At ss_hot_low_rc the ST gate is 2.5 mV low 1.2 us after code 0 to 8,
 because the MT bypass has little gate drive at 1.62 V and the step of the
@@ -536,7 +545,11 @@ every figure in this datasheet.
 
 Every figure assumes vss tied to the board ground with no series
 inductance. Inductance in the ground return, such as a bond wire, takes mu
-below 1 above the band.
+below 1 above the band. With the whole of vss through 0.25 nH and 30 mohm
+to the board ground, the lowest mu is 0.931 at 1.82 GHz at ff_cold, 0.966
+at tt and 0.965 at ss_hot_low_rc; through 1 nH and 0.1 ohm it is 0.789 at
+ff_cold (``signoff sim`` of bench ``stability`` on scratch copies of the
+board, 2026-12-24, extracted core).
 
 The 300 pF damped MOS decap, the tank capacitors, the output DC block and
 the 3 ohm series resistor at rfout are on chip as well.

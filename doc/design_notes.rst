@@ -1047,8 +1047,15 @@ core (bench ``turnon``, against the operating point).
    * - Both, 50 fF on hold, as built
      - 0.59 us
      - 1.24 us
-     - 1.02 us
-     - 0.83 us
+     - not settled in 1.2 us
+     - not settled in 1.2 us
+
+The code 0 to 8 columns take the final gain from the last 50 periods of the
+record. For the built form at ss_cold and ss_hot the bypass pulse still runs
+there and the gain is 0.33 dB above and 0.47 dB below its code-8 value, so
+the times of 1.02 and 0.83 us that the bench printed are not settling times
+(datasheet section 5.1). The code 0 to 8 figures of the earlier forms were
+read the same way and were not run again.
 
 The 50 fF capacitor on hold, the node between the first two inverters of
 the pulse buffer, is there for the simulator. Without it the two-tone runs
@@ -1068,9 +1075,8 @@ and above its aim of 1 us at ss_hot.
 
 Bench ``turnon`` reads its record at 15 samples a period and takes 64 s a
 corner on average in the signoff run of 2026-12-23, with eight runs in
-parallel, a little over a minute. Its phases end at 1.5, 2.3 and 3.5 us,
-so a turn-on of more than about 1.3 us would be reported as not settled
-rather than measured.
+parallel, a little over a minute. Its phases end at 2.3, 3.1 and 4.3 us
+(section 24).
 
 A bench fault is worth keeping. The first board section stepped the code
 with ``{from3} + {bit3 - from3}*v(codestep)``, and ngspice pasted the braced

@@ -348,8 +348,10 @@ wrong.
      - Block ``bias_start`` bypasses both gate feeds for a pulse after the
        supply ramp and after every code edge, and bias_aux
        pulls srgate down at code 0 (design notes, section 19). Turn-on takes
-       0.59 to 1.24 us over the corners; code 0 to 8 takes 0.69 to 1.02 us
-       and is still 2.5 mV off 1.2 us after the step at ss_hot_low_rc.
+       0.59 to 1.24 us over the corners; code 0 to 8 takes 0.95 us at tt
+       and 0.69 us at ff_cold, is still 2.5 mV off 1.2 us after the step at
+       ss_hot_low_rc, and has no time at ss_cold and ss_hot, where the
+       bypass pulse outlasts the record (datasheet section 5.1).
      - Bench ``turnon`` and project row ``turnon`` at every corner (2 us,
        aim 1 us); planted fault ``tests/faults/start_bypass_open.patch``,
        caught by row ``turnon`` because the bench prints an unsettled
@@ -375,10 +377,10 @@ wrong.
        about 4800 um2 each, and is not adopted (design notes, section 22).
      - Bench ``ac`` at every corner; datasheet section 5
    * - W8
-     - A code 8 to 0 time was read inside the bypass pulse; no document
+     - Code-step times were read inside the bypass pulse; no document
        named the ground return that mu needs.
      - minor
-     - Time withdrawn; ground return stated.
+     - Times withdrawn; ground return stated.
      - Datasheet sections 4, 5.1 and 7; README section 2
    * - D1
      - A scratch .ac of the ESD diode gives the same impedance with and
